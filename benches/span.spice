@@ -1,0 +1,64 @@
+* span: fine code held at each end against 64 fF of the opposite sign
+
+.include ../spice/wicaptrim.spice
+.include mems.spice
+
+.param fcode=1
+.param dcpf='fcode > 0.5 ? -0.064 : 0.064'
+
+* supply and bias
+vsup vsup 0 pwl(0 0 1u {vdd})
+rsup vsup VDD 1
+ibias 0 IBIAS pwl(0 0 1u 10u)
+
+* 1 MHz clock, 50 Ohm, 2 ns edges
+vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
+rclk clks CLK 50
+
+* codes held: coarse off, fine at one end
+vzero zero 0 0
+vfine fsrc 0 {fcode*vdd}
+rsign zero SIGN 1k
+rc5 zero C5 1k
+rc4 zero C4 1k
+rc3 zero C3 1k
+rc2 zero C2 1k
+rc1 zero C1 1k
+rc0 zero C0 1k
+rf9 fsrc F9 1k
+rf8 fsrc F8 1k
+rf7 fsrc F7 1k
+rf6 fsrc F6 1k
+rf5 fsrc F5 1k
+rf4 fsrc F4 1k
+rf3 fsrc F3 1k
+rf2 fsrc F2 1k
+rf1 fsrc F1 1k
+rf0 fsrc F0 1k
+csck SCK 0 10f
+ccmp CMP 0 10f
+
+xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN wicaptrim
+* the test cycle opens at 6.5 us; the capacitor is switched in and out inside resets
+vtest test 0 pwl(0 0 6.2u 0 6.202u 1 7.2u 1 7.202u 0)
+xsensor EXP EXN IN test 0 mems dcpf={dcpf}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 7.3u
+let out = v(xchan.out)
+let phr = v(xchan.phr)
+let phx = v(xchan.phx)
+let stb = v(xchan.stb)
+wrdata span_high.txt out phr phx stb test
+alterparam fcode=0
+reset
+tran 1n 7.3u
+let out = v(xchan.out)
+let phr = v(xchan.phr)
+let phx = v(xchan.phx)
+let stb = v(xchan.stb)
+wrdata span_low.txt out phr phx stb test
+.endc
+.end

@@ -1,0 +1,447 @@
+#!/usr/bin/env tclsh
+# Step measurement on ngspice wrdata output (wr_singlescale, wr_vecnames)
+
+namespace eval steps {
+    variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | span FILE_HIGH FILE_LOW"
+
+    # Seconds before the strobe at which the step is read, and the test capacitor in fF
+    variable strobe_lead 1e-9
+    variable test_ff 10.0
+    variable settle_window 20e-9
+    variable span_mismatch_ff 64.0
+    variable span_codes 1023.0
+}
+
+proc steps::fail {message} {
+    return -code error -errorcode {STEPS FAIL} $message
+}
+
+proc steps::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Reading
+
+proc steps::read_wave {path needed} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set status [catch {read $channel} text]
+    close $channel
+    if {$status} {
+        fail "cannot read $path"
+    }
+
+    set lines [split $text \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] == 0} {
+        fail "$path has no header"
+    }
+    set positions [dict create]
+    set index 0
+    foreach name $header {
+        if {[is_number $name] || ![regexp {^[A-Za-z_]} $name]} {
+            fail "$path: header field \"$name\" is not a name"
+        }
+        set key [string tolower $name]
+        regexp {^v\((.+)\)$} $key -> key
+        if {[dict exists $positions $key]} {
+            fail "$path: column $name appears twice"
+        }
+        dict set positions $key $index
+        incr index
+    }
+    set width [llength $header]
+
+    foreach name $needed {
+        if {![dict exists $positions $name]} {
+            fail "$path has no column $name"
+        }
+        set columns($name) {}
+    }
+
+    set row_count 0
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$path line $line_number: [llength $fields] fields, expected $width (truncated file?)"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                fail "$path line $line_number: \"$field\" is not a number"
+            }
+        }
+        foreach name $needed {
+            lappend columns($name) [expr {double([lindex $fields [dict get $positions $name]])}]
+        }
+        incr row_count
+    }
+    if {$row_count < 2} {
+        fail "$path holds fewer than two rows"
+    }
+
+    set previous -Inf
+    foreach t $columns(time) {
+        if {$t < $previous} {
+            fail "$path: time runs backwards at $t"
+        }
+        set previous $t
+    }
+
+    set wave [dict create path $path]
+    foreach name $needed {
+        dict set wave $name $columns($name)
+    }
+    return $wave
+}
+
+# Waveform primitives
+
+proc steps::threshold {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Crossing times of a digital column, by linear interpolation, direction rise or fall
+proc steps::edges {wave name direction} {
+    set times [dict get $wave time]
+    set values [dict get $wave $name]
+    set level [threshold $values]
+    set result {}
+    set previous_value [lindex $values 0]
+    set previous_time [lindex $times 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set was_high [expr {$previous_value > $level}]
+        set is_high [expr {$v > $level}]
+        if {$was_high != $is_high && ($direction eq "rise") == $is_high} {
+            set fraction [expr {($level - $previous_value) / ($v - $previous_value)}]
+            lappend result [expr {$previous_time + $fraction * ($t - $previous_time)}]
+        }
+        set previous_value $v
+        set previous_time $t
+    }
+    return $result
+}
+
+# Index of the last sample at or before t
+proc steps::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc steps::value_at {wave name t} {
+    set times [dict get $wave time]
+    set values [dict get $wave $name]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail "[dict get $wave path]: time $t is outside the data"
+    }
+    set i [locate $times $t]
+    set j [expr {min($i + 1, [llength $times] - 1)}]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $j]
+    set v0 [lindex $values $i]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    set v1 [lindex $values $j]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Lowest and highest value over [start, stop], both ends interpolated
+proc steps::range_over {wave name start stop} {
+    set times [dict get $wave time]
+    set values [dict get $wave $name]
+    set start [expr {max($start, [lindex $times 0])}]
+    set low [value_at $wave $name $start]
+    set high $low
+    set end_value [value_at $wave $name $stop]
+    set low [expr {min($low, $end_value)}]
+    set high [expr {max($high, $end_value)}]
+    set last [expr {[llength $times] - 1}]
+    for {set i [expr {[locate $times $start] + 1}]} {$i <= $last} {incr i} {
+        if {[lindex $times $i] >= $stop} {
+            break
+        }
+        set v [lindex $values $i]
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    return [list $low $high]
+}
+
+# Cycles and steps
+
+# Each cycle is {t_open t_strobe step}. A PHR fall with a second PHR fall before the next STB rise
+# is dropped, so a glitch during the supply ramp cannot pair two openings with one strobe.
+proc steps::cycles {wave} {
+    variable strobe_lead
+    set opens [edges $wave phr fall]
+    set strobes [edges $wave stb rise]
+    set result {}
+    set count [llength $opens]
+    for {set k 0} {$k < $count} {incr k} {
+        set t_open [lindex $opens $k]
+        set t_strobe {}
+        foreach t $strobes {
+            if {$t > $t_open} {
+                set t_strobe $t
+                break
+            }
+        }
+        if {$t_strobe eq ""} {
+            break
+        }
+        if {$k + 1 < $count && [lindex $opens [expr {$k + 1}]] < $t_strobe} {
+            continue
+        }
+        set step [expr {[value_at $wave out [expr {$t_strobe - $strobe_lead}]] - [value_at $wave out $t_open]}]
+        lappend result [list $t_open $t_strobe $step]
+    }
+    return $result
+}
+
+# Index of the test cycle, the first one with TEST high at the middle of its window
+proc steps::test_index {wave cycles} {
+    set level [threshold [dict get $wave test]]
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle t_open t_strobe
+        if {[value_at $wave test [expr {($t_open + $t_strobe) / 2.0}]] > $level} {
+            if {$index == 0} {
+                fail "[dict get $wave path]: no cycle before the test cycle"
+            }
+            return $index
+        }
+        incr index
+    }
+    fail "[dict get $wave path]: no test cycle"
+}
+
+# Gain in volts per fF from the test cycle, negative when the test capacitor moves OUT down
+proc steps::gain {wave cycles index} {
+    variable test_ff
+    set step_a [lindex $cycles [expr {$index - 1}] 2]
+    set step_b [lindex $cycles $index 2]
+    set difference [expr {$step_b - $step_a}]
+    if {$difference == 0.0} {
+        fail "[dict get $wave path]: zero gain in the test cycle"
+    }
+    if {$difference > 0.0} {
+        fail "[dict get $wave path]: wrong polarity, the test cycle moves OUT up"
+    }
+    return [expr {$difference / $test_ff}]
+}
+
+proc steps::net_ff {wave} {
+    set cycles [cycles $wave]
+    set index [test_index $wave $cycles]
+    set step_a [lindex $cycles [expr {$index - 1}] 2]
+    return [expr {$step_a / [gain $wave $cycles $index]}]
+}
+
+proc steps::figure {name value} {
+    return [format "%s = %.8g" $name $value]
+}
+
+# Modes
+
+proc steps::mode_steps {path} {
+    set wave [read_wave $path {time out phr stb test}]
+    set cycles [cycles $wave]
+    if {[llength $cycles] == 0} {
+        fail "$path: no complete cycle"
+    }
+    set lines {}
+    foreach cycle $cycles {
+        lappend lines [figure step_mv [expr {[lindex $cycle 2] * 1e3}]]
+    }
+    return $lines
+}
+
+proc steps::mode_cal {path mismatch} {
+    variable settle_window
+    variable strobe_lead
+    if {![is_number $mismatch]} {
+        fail "mismatch \"$mismatch\" is not a number"
+    }
+    set wave [read_wave $path {time out phr stb test sck rstn done in vcm}]
+
+    # Release, clock edges and DONE
+    set releases [edges $wave rstn rise]
+    if {[llength $releases] == 0} {
+        fail "$path: RST_N never rises"
+    }
+    set t_release [lindex $releases 0]
+    set clock_edges {}
+    foreach t [edges $wave sck rise] {
+        if {$t > $t_release} {
+            lappend clock_edges $t
+        }
+    }
+    set t_done {}
+    foreach t [edges $wave done rise] {
+        if {$t > $t_release} {
+            set t_done $t
+            break
+        }
+    }
+    if {$t_done eq ""} {
+        fail "$path: DONE never rises after the release"
+    }
+    if {[llength $clock_edges] < 9} {
+        fail "$path: fewer than 9 SCK edges after the release"
+    }
+    set cycle_count 0
+    foreach t $clock_edges {
+        if {$t < $t_done} {
+            incr cycle_count
+        }
+    }
+
+    # Residual from the cycle after DONE
+    # Cycle A must open after DONE too, otherwise it is the last decision and not the final code.
+    set cycles [cycles $wave]
+    set index [test_index $wave $cycles]
+    if {[lindex $cycles $index 0] <= $t_done || [lindex $cycles [expr {$index - 1}] 0] <= $t_done} {
+        fail "$path: the test cycle or the cycle before it opens before DONE"
+    }
+    set gain [gain $wave $cycles $index]
+    set residual [expr {[lindex $cycles [expr {$index - 1}] 2] / $gain}]
+
+    # Offset before trim, from the cycle that SIGN is read from
+    set t_sign_edge [lindex $clock_edges 2]
+    set sign_cycle {}
+    foreach cycle $cycles {
+        if {[lindex $cycle 1] < $t_sign_edge} {
+            set sign_cycle $cycle
+        }
+    }
+    if {$sign_cycle eq ""} {
+        fail "$path: no cycle before the third SCK edge"
+    }
+    set offset [expr {[lindex $sign_cycle 2] / $gain}]
+
+    # IN at the end of each reset
+    set in_settle {}
+    foreach t_end [edges $wave phr fall] {
+        if {$t_end > $t_release} {
+            lassign [range_over $wave in [expr {$t_end - $settle_window}] $t_end] low high
+            set spread [expr {$high - $low}]
+            if {$in_settle eq "" || $spread > $in_settle} {
+                set in_settle $spread
+            }
+        }
+    }
+    if {$in_settle eq ""} {
+        fail "$path: no reset ends after the release"
+    }
+
+    # VCM across the sense phase from the ninth SCK edge on
+    set t_ninth [lindex $clock_edges 8]
+    set vcm_drift {}
+    foreach cycle $cycles {
+        lassign $cycle t_open t_strobe
+        if {$t_strobe > $t_ninth} {
+            set drift [expr {abs([value_at $wave vcm [expr {$t_strobe - $strobe_lead}]] - [value_at $wave vcm $t_open])}]
+            if {$vcm_drift eq "" || $drift > $vcm_drift} {
+                set vcm_drift $drift
+            }
+        }
+    }
+    if {$vcm_drift eq ""} {
+        fail "$path: no cycle after the ninth SCK edge"
+    }
+
+    set lines [list [figure cycles $cycle_count] [figure residual_ff $residual]]
+    if {$mismatch == 0.0} {
+        lappend lines [figure offset_before_ff $offset]
+    }
+    lappend lines [figure in_settle_uv [expr {$in_settle * 1e6}]]
+    lappend lines [figure vcm_drift_uv [expr {$vcm_drift * 1e6}]]
+    return $lines
+}
+
+# Lowest OUT over the intervals where PHX is high, partial intervals at either end included
+proc steps::out_min_phx {wave} {
+    set times [dict get $wave time]
+    set starts [edges $wave phx rise]
+    set stops [edges $wave phx fall]
+    set level [threshold [dict get $wave phx]]
+    if {[lindex [dict get $wave phx] 0] > $level} {
+        set starts [linsert $starts 0 [lindex $times 0]]
+    }
+    if {[lindex [dict get $wave phx] end] > $level} {
+        lappend stops [lindex $times end]
+    }
+    set lowest {}
+    foreach start $starts stop $stops {
+        if {$start eq "" || $stop eq ""} {
+            break
+        }
+        set low [lindex [range_over $wave out $start $stop] 0]
+        if {$lowest eq "" || $low < $lowest} {
+            set lowest $low
+        }
+    }
+    if {$lowest eq ""} {
+        fail "[dict get $wave path]: PHX is never high"
+    }
+    return $lowest
+}
+
+proc steps::mode_span {path_high path_low} {
+    variable span_mismatch_ff
+    variable span_codes
+    set needed {time out phr stb test phx}
+    set wave_high [read_wave $path_high $needed]
+    set wave_low [read_wave $path_low $needed]
+    set span_high [expr {$span_mismatch_ff + [net_ff $wave_high]}]
+    set span_low [expr {$span_mismatch_ff - [net_ff $wave_low]}]
+    set out_min [expr {min([out_min_phx $wave_high], [out_min_phx $wave_low])}]
+    return [list \
+        [figure span_ff $span_high] \
+        [figure span_ff $span_low] \
+        [figure step_ff [expr {($span_high + $span_low) / $span_codes}]] \
+        [figure out_min_v $out_min]]
+}
+
+proc steps::main {arguments} {
+    variable usage
+    set mode [lindex $arguments 0]
+    set operands [lrange $arguments 1 end]
+    switch -- $mode {
+        steps { set count 1 }
+        cal   { set count 2 }
+        span  { set count 2 }
+        default { fail $usage }
+    }
+    if {[llength $operands] != $count} {
+        fail $usage
+    }
+    return [mode_$mode {*}$operands]
+}
+
+# Figures are printed only after every one of them has been computed.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {steps::main $argv} result]} {
+        puts stderr "steps.tcl: $result"
+        exit 1
+    }
+    puts [join $result \n]
+    exit 0
+}

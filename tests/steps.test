@@ -1,0 +1,216 @@
+# Tests of scripts/steps.tcl: tclsh tests/steps.test (or make test-scripts)
+
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root scripts steps.tcl]
+set cases [file join $here cases]
+
+# Generated inputs go under build/, never into the source tree
+configure -tmpdir [file join $root build tests steps]
+configure {*}$argv
+file mkdir [temporaryDirectory]
+source [file join $cases make_cases.tcl]
+set generated [file join [temporaryDirectory] cases]
+cases::write_all $generated
+set output [file join [temporaryDirectory] output]
+file mkdir $output
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc generated {name} {
+    return [file join $::generated $name]
+}
+
+# Run the script in its own tclsh and return {status stdout stderr}
+proc run {args} {
+    set out_file [file join $::output stdout.txt]
+    set err_file [file join $::output stderr.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::script {*}$args > $out_file 2> $err_file} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -code error $message
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status [viewFile $out_file] [viewFile $err_file]]
+}
+
+# Figures of a successful run as a flat list {name value ...}, in printed order
+proc figures {args} {
+    lassign [run {*}$args] status out err
+    if {$status != 0} {
+        return -code error "steps.tcl failed: $err"
+    }
+    set result {}
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return -code error "unexpected line: $line"
+        }
+        lappend result $name $value
+    }
+    return $result
+}
+
+# A failed run prints nothing on stdout and one message on stderr
+proc failure {args} {
+    lassign [run {*}$args] status out err
+    return [list $status [string length $out] [string match "steps.tcl:*" $err]]
+}
+
+# Names must match exactly and numbers within 1e-6 relative
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want]} {
+            if {![string is double -strict $got]} {
+                return 0
+            }
+            if {abs($got - $want) > 1e-6 * max(abs($want), 1e-9)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# Linear ramp
+# OUT rises 10 mV/us and the step spans 10 ns to 499 ns, so 4.89 mV. Reading at the strobe
+# itself gives 4.90 and using the wrong PHR edge changes the sign.
+test ramp-1 {ramp steps} -match near -body {
+    figures steps [case ramp.txt]
+} -result {step_mv 4.89 step_mv 4.89}
+
+test ramp-2 {inverted ramp negates the steps} -match near -body {
+    figures steps [case ramp_inverted.txt]
+} -result {step_mv -4.89 step_mv -4.89}
+
+test spike-1 {reset spike right after the strobe is not seen} -match near -body {
+    figures steps [generated spiked.txt]
+} -result {step_mv -5 step_mv 7 step_mv -3 step_mv 2}
+
+# Broken inputs
+test input-1 {truncated last row fails} -body {
+    failure steps [case ramp_truncated.txt]
+} -result {1 0 1}
+
+test input-2 {last number cut short fails} -body {
+    failure steps [case ramp_cut_number.txt]
+} -result {1 0 1}
+
+test input-3 {file without a header fails} -body {
+    failure steps [case ramp_no_header.txt]
+} -result {1 0 1}
+
+test input-4 {missing column fails} -body {
+    failure steps [case ramp_missing_column.txt]
+} -result {1 0 1}
+
+test input-5 {missing file fails} -body {
+    failure steps [file join [temporaryDirectory] no_such_file.txt]
+} -result {1 0 1}
+
+test input-6 {empty file fails} -setup {
+    set empty [makeFile {} empty.txt]
+} -body {
+    failure steps $empty
+} -cleanup {
+    removeFile empty.txt
+} -result {1 0 1}
+
+test input-7 {span mode needs phx} -body {
+    failure span [case ramp.txt] [case ramp.txt]
+} -result {1 0 1}
+
+test input-8 {unknown mode fails} -body {
+    failure slope [case ramp.txt]
+} -result {1 0 1}
+
+test input-9 {mismatch that is not a number fails} -body {
+    failure cal [generated cal_a.txt] zero
+} -result {1 0 1}
+
+# Calibration
+# Release at 2.25 us, DONE after SCK edge 19, sign cycle -12 mV, cycle A -0.8 mV, test cycle
+# -50.8 mV, so the gain is -5 mV/fF. The worst IN and VCM values are 9 and 7 uV, and larger
+# ones before the release and before SCK edge 9 must be left out.
+test cal-1 {calibration figures at zero mismatch} -match near -body {
+    figures cal [generated cal_a.txt] 0
+} -result {cycles 19 residual_ff 0.16 offset_before_ff 2.4 in_settle_uv 9 vcm_drift_uv 7}
+
+test cal-2 {worst IN and VCM values in the other order} -match near -body {
+    figures cal [generated cal_b.txt] 0
+} -result {cycles 19 residual_ff 0.16 offset_before_ff 2.4 in_settle_uv 9 vcm_drift_uv 7}
+
+test cal-3 {no offset before trim at a nonzero mismatch} -match near -body {
+    figures cal [generated cal_a.txt] -0.6
+} -result {cycles 19 residual_ff 0.16 in_settle_uv 9 vcm_drift_uv 7}
+
+test cal-4 {inverted polarity fails} -body {
+    lassign [run cal [generated cal_inverted.txt] 0] status out err
+    list $status [string length $out] [string match "steps.tcl:*wrong polarity*" $err]
+} -result {1 0 1}
+
+test cal-5 {no release fails} -body {
+    failure cal [generated cal_no_release.txt] 0
+} -result {1 0 1}
+
+test cal-6 {no DONE fails} -body {
+    failure cal [generated cal_no_done.txt] 0
+} -result {1 0 1}
+
+test cal-7 {test cycle before DONE fails} -body {
+    failure cal [generated cal_early_test.txt] 0
+} -result {1 0 1}
+
+test cal-8 {no test cycle fails} -body {
+    failure cal [generated cal_no_test.txt] 0
+} -result {1 0 1}
+
+test cal-9 {test cycle with no cycle before it fails} -body {
+    failure cal [generated cal_test_first.txt] 0
+} -result {1 0 1}
+
+test cal-10 {zero gain fails} -body {
+    failure cal [generated cal_zero_gain.txt] 0
+} -result {1 0 1}
+
+test cal-11 {a ramp file lacks the calibration columns} -body {
+    failure cal [case ramp.txt] 0
+} -result {1 0 1}
+
+# Span
+# High end: A -40 mV, test -90 mV, so +8 fF and 72 fF. Low end: A +24 mV, test -16 mV,
+# so -6 fF and 70 fF. The lowest OUT in PHX is 0.12 V, in one file or the other.
+test span-1 {span figures, lowest OUT in the high file} -match near -body {
+    figures span [generated span_high_a.txt] [generated span_low_a.txt]
+} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.12}
+
+test span-2 {span figures, lowest OUT in the low file} -match near -body {
+    figures span [generated span_high_b.txt] [generated span_low_b.txt]
+} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.12}
+
+test span-3 {inverted polarity fails} -body {
+    lassign [run span [generated span_high_inverted.txt] [generated span_low_a.txt]] status out err
+    list $status [string length $out] [string match "steps.tcl:*wrong polarity*" $err]
+} -result {1 0 1}
+
+test span-4 {one missing file fails the pair} -body {
+    failure span [generated span_high_a.txt] [file join [temporaryDirectory] no_such_file.txt]
+} -result {1 0 1}
+
+# cleanupTests reports but leaves the exit status alone
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
