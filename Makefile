@@ -11,7 +11,10 @@ SAR_SOURCES := $(ROOT)/rtl/wicaptrim_sar.sv
 COSIM_WRAPPER := $(ROOT)/sim/sar_cosim.v
 COSIM_LIB := $(BUILD)/sim/sar_cosim.so
 
-.PHONY: all cosim cosim-test test-scripts clean
+.PHONY: all cosim cosim-test test-scripts test signoff cal weights clean
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
 all: cosim
 
@@ -26,11 +29,28 @@ $(COSIM_LIB): $(COSIM_WRAPPER) $(SAR_SOURCES)
 	test -f $@
 
 cosim-test: $(COSIM_LIB)
-	cd $(ROOT) && $(NGSPICE) -b sim/sar_cosim.spice
+	mkdir -p $(BUILD)/tests
+	cd $(BUILD)/tests && $(NGSPICE) -b $(ROOT)/sim/sar_cosim.spice > sar_cosim.log 2>&1
+	@missing=0; while IFS= read -r line; do \
+	  grep -qxF "$$line" $(BUILD)/tests/sar_cosim.log || { echo "sar_cosim: missing '$$line'"; missing=$$((missing + 1)); }; \
+	done < $(ROOT)/tests/cases/sar_cosim.expected; \
+	total=$$(wc -l < $(ROOT)/tests/cases/sar_cosim.expected); \
+	echo "sar_cosim: $$((total - missing)) passed, $$missing failed"; test $$missing = 0
 
 # Step measurement script
 test-scripts:
 	$(TCLSH) $(ROOT)/tests/steps.test
+
+# Channel calibrating at typical, +0.6 pF
+cal: $(COSIM_LIB)
+	cd $(ROOT) && $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=0.6 --out build/cal
+
+# Everything CI runs: the tests, then sign-off on every configuration
+test: test-scripts cosim-test signoff
+
+signoff: $(COSIM_LIB)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	cd $(ROOT) && for config in $(CONFIGS); do $(SIGNOFF) run $${config#$(ROOT)/} || exit 1; done
 
 clean:
 	rm -rf $(BUILD)/sim

@@ -11,7 +11,8 @@ rsup vsup VDD 1
 ibias 0 IBIAS pwl(0 0 1u 10u)
 
 * 1 MHz clock, 50 Ohm, 2 ns edges
-vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
+* the clock starts during the supply ramp, so VCM has four resets before the release
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks CLK 50
 
 * reset released between clock edges, START held low
@@ -58,20 +59,34 @@ xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK C
 vtest test 0 pwl(0 0 24.2u 0 24.202u 1 25.2u 1 25.202u 0)
 xsensor EXP EXN IN test 0 mems dcpf={mismatch_pf}
 
+* XSPICE bridges drop trtol to 1 and triple the time points; the analog LTE check
+* is what sets the step here, so the usual 7 is restored
+.option xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25.3u
+tran 5n 25.3u
 meas tran isup avg i(vsup) from=4.3u to=23u
 let idd_ua = -isup*1e6
 print idd_ua
+
+* final codes, read in the residual cycle
+let half = v(VDD)/2
+let sign_bit = v(sign_s) gt half
+let coarse_code = 32*(v(c5_s) gt half) + 16*(v(c4_s) gt half) + 8*(v(c3_s) gt half) + 4*(v(c2_s) gt half) + 2*(v(c1_s) gt half) + (v(c0_s) gt half)
+let fine_code = 512*(v(f9_s) gt half) + 256*(v(f8_s) gt half) + 128*(v(f7_s) gt half) + 64*(v(f6_s) gt half) + 32*(v(f5_s) gt half) + 16*(v(f4_s) gt half) + 8*(v(f3_s) gt half) + 4*(v(f2_s) gt half) + 2*(v(f1_s) gt half) + (v(f0_s) gt half)
+meas tran code_sign find sign_bit at=23.8u
+meas tran code_coarse find coarse_code at=23.8u
+meas tran code_fine find fine_code at=23.8u
 let out = v(xchan.out)
 let phr = v(xchan.phr)
 let phx = v(xchan.phx)
 let stb = v(xchan.stb)
 let sck = v(SCK)
-let in = v(IN)
-let vcm = v(xchan.xamp.VCM)
+* IN is judged against the held VCM, since that difference is what the reset freezes
+let vcm = v(xchan.xamp.xcore.VCM)
+let in = v(IN) - vcm
 wrdata cal.txt out phr phx stb test sck rstn done in vcm
 .endc
 .end

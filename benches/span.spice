@@ -46,7 +46,7 @@ xsensor EXP EXN IN test 0 mems dcpf={dcpf}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 7.3u
+tran 5n 7.3u
 let out = v(xchan.out)
 let phr = v(xchan.phr)
 let phx = v(xchan.phx)
@@ -54,7 +54,7 @@ let stb = v(xchan.stb)
 wrdata span_high.txt out phr phx stb test
 alterparam fcode=0
 reset
-tran 1n 7.3u
+tran 5n 7.3u
 let out = v(xchan.out)
 let phr = v(xchan.phr)
 let phx = v(xchan.phx)

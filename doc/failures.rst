@@ -16,3 +16,13 @@ Weights bench lost its results between analyses
 ngspice drops the vectors of a plot when the next analysis starts, and ``alterparam`` does not expand
 ``$&vector``. Cause of the first bench's errors. Fix: each result is copied into a control variable with
 ``set name = "$&vector"`` and used as ``$name``.
+
+Cal run far over its CPU budget
+-------------------------------
+The first whole-channel cal run at tt had not finished after 15 minutes of CPU. A 3 us slice took
+225 s: 62,900 Newton iterations at 3.6 ms each. Three causes stacked up. The phases block built each td
+from 18 bare delay cells, so 432 of the channel's transistors sat in the delay chains and every clock edge
+rippled through 54 cells. The deck's ``tran 1n`` also capped the step at 1 ns. And the XSPICE bridges
+made ngspice cut trtol from 7 to 1. Fix: each td is three delay cells loaded with about 800 fF of MIM and
+a buffer (td 5.4 ns at ff_hot, 8.3 ns at tt, 15 ns at ss_cold), the transient runs with ``tran 5n``, and
+the deck sets ``.option xtrtol=7``. The same slice then took 24 s.

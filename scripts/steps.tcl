@@ -376,30 +376,22 @@ proc steps::mode_cal {path mismatch} {
     return $lines
 }
 
-# Lowest OUT over the intervals where PHX is high, partial intervals at either end included
+# Lowest OUT while PHX is high in the two measured cycles, from cycle A's opening to the test
+# cycle's strobe. Earlier cycles (supply ramp, first resets) are not judged.
 proc steps::out_min_phx {wave} {
-    set times [dict get $wave time]
-    set starts [edges $wave phx rise]
-    set stops [edges $wave phx fall]
+    set cycles [cycles $wave]
+    set index [test_index $wave $cycles]
+    set from [lindex $cycles [expr {$index - 1}] 0]
+    set to [lindex $cycles $index 1]
     set level [threshold [dict get $wave phx]]
-    if {[lindex [dict get $wave phx] 0] > $level} {
-        set starts [linsert $starts 0 [lindex $times 0]]
-    }
-    if {[lindex [dict get $wave phx] end] > $level} {
-        lappend stops [lindex $times end]
-    }
     set lowest {}
-    foreach start $starts stop $stops {
-        if {$start eq "" || $stop eq ""} {
-            break
-        }
-        set low [lindex [range_over $wave out $start $stop] 0]
-        if {$lowest eq "" || $low < $lowest} {
-            set lowest $low
+    foreach t [dict get $wave time] phx [dict get $wave phx] out [dict get $wave out] {
+        if {$t >= $from && $t <= $to && $phx > $level && ($lowest eq "" || $out < $lowest)} {
+            set lowest $out
         }
     }
     if {$lowest eq ""} {
-        fail "[dict get $wave path]: PHX is never high"
+        fail "[dict get $wave path]: PHX is never high in the measured cycles"
     }
     return $lowest
 }

@@ -1,5 +1,5 @@
 wicaptrim_sar through d_cosim with a behavioural channel
-* Run from the project root after `make cosim`: ngspice -b sim/sar_cosim.spice
+* Run by `make cosim-test`, from build/tests, where the library is ../sim/sar_cosim.so
 
 .param vdd=1.2
 .param mismatch_first=437.3
@@ -8,7 +8,7 @@ wicaptrim_sar through d_cosim with a behavioural channel
 .csparam vdd={vdd}
 
 * SAR logic
-.model sar d_cosim simulation="build/sim/sar_cosim.so"
+.model sar d_cosim simulation="../sim/sar_cosim.so"
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 

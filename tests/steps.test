@@ -212,5 +212,7 @@ test span-4 {one missing file fails the pair} -body {
 
 # cleanupTests reports but leaves the exit status alone
 set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
 cleanupTests
+puts "steps: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
