@@ -191,15 +191,17 @@ test cal-11 {a ramp file lacks the calibration columns} -body {
 } -result {1 0 1}
 
 # Span
-# High end: A -40 mV, test -90 mV, so +8 fF and 72 fF. Low end: A +24 mV, test -16 mV,
-# so -6 fF and 70 fF. The lowest OUT in PHX is 0.12 V, in one file or the other.
+# High end: A -40 mV, test -90 mV, so +8 fF and 72 fF. Low end: A +24 mV, test -16 mV, so -6 fF
+# and 70 fF. Cycle 1 dips to 0.12 V in one file, which is before cycle A and must not count, so the
+# lowest OUT is the high file's test cycle, 0.23 V. The second pair moves the low end's test step
+# to -126 mV (-1.6 fF, 65.6 fF), whose 0.194 V is then the lowest.
 test span-1 {span figures, lowest OUT in the high file} -match near -body {
     figures span [generated span_high_a.txt] [generated span_low_a.txt]
-} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.12}
+} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.23}
 
 test span-2 {span figures, lowest OUT in the low file} -match near -body {
     figures span [generated span_high_b.txt] [generated span_low_b.txt]
-} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.12}
+} -result {span_ff 72 span_ff 65.6 step_ff 0.13450635 out_min_v 0.194}
 
 test span-3 {inverted polarity fails} -body {
     lassign [run span [generated span_high_inverted.txt] [generated span_low_a.txt]] status out err

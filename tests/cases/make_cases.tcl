@@ -209,7 +209,8 @@ proc cases::cal {path args} {
 }
 
 # Span run: six cycles, A is cycle 3 and the test cycle is cycle 4. Cycle 1 carries a large
-# step that sets the lowest OUT in PHX, and OUT dips lower still outside PHX in every cycle.
+# step that the lowest OUT must not see, since only cycles A and test are judged, and OUT dips
+# lower still outside PHX in every cycle.
 proc cases::span {path step_a step_b early_step {polarity 1.0}} {
     variable period
     set cycles 6
@@ -257,7 +258,7 @@ proc cases::write_all {folder} {
     span [file join $folder span_high_a.txt] -40e-3 -90e-3 -200e-3
     span [file join $folder span_low_a.txt] 24e-3 -16e-3 -100e-3
     span [file join $folder span_high_b.txt] -40e-3 -90e-3 -100e-3
-    span [file join $folder span_low_b.txt] 24e-3 -16e-3 -200e-3
+    span [file join $folder span_low_b.txt] 24e-3 -126e-3 -200e-3
     span [file join $folder span_high_inverted.txt] -40e-3 -90e-3 -200e-3 -1.0
 
     spiked [file join $folder spiked.txt] {-5e-3 7e-3 -3e-3 2e-3}
