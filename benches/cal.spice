@@ -64,6 +64,7 @@ xsensor EXP EXN IN test 0 mems dcpf={mismatch_pf}
 .option xtrtol=7
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 25.3u

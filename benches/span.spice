@@ -44,6 +44,7 @@ vtest test 0 pwl(0 0 6.2u 0 6.202u 1 7.2u 1 7.202u 0)
 xsensor EXP EXN IN test 0 mems dcpf={dcpf}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 7.3u

@@ -1,4 +1,4 @@
-* stab: charge amplifier loop gain in sense and in reset, and recovery in reset
+* stab: charge amplifier loop gain in sense and in reset
 
 .include ../spice/chargeamp.spice
 .include ../spice/coarse.spice
@@ -9,28 +9,32 @@
 
 * ckdc sets CLK for the operating point: 1 holds the channel in sense, 0 in reset
 .param ckdc=0
-.param dcpf=0.5
+.param dcpf=0
 
-* supply and bias; the dc values serve the AC runs, the ramps the transient
-vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+* supply and bias as plain dc, so that every operating point is taken at full supply
+vsup vsup 0 dc {vdd}
 rsup vsup VDD 1
-ibias 0 IBIAS dc 10u pwl(0 0 1u 10u)
+ibias 0 IBIAS dc 10u
 
-* 1 MHz clock, 50 Ohm, 2 ns edges
-vclk clks 0 dc {ckdc*vdd} pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
+* clock held at ckdc, 50 Ohm
+* In sense, IN, the held VCM and the comparator's hold node have no DC path, so
+* the sense operating point is the end of a transient from power-up (optran).
+* cramp slows CLK to a 3 us rise, so that transient spends its first 2 us in
+* reset and then opens the switches as a real cycle does.
+vclk clks 0 dc {ckdc*vdd}
 rclk clks CLK 50
+cramp CLK 0 60n
 xph VDD 0 CLK PHR PHRB PHX STB SCK phases
 
-* SIGN toggles on every SCK edge once released, so each reset from 4 us on
-* absorbs the 2.5 pC of all 63 plates changing level, in both directions
-vrst rsts 0 dc 0 pwl(0 0 3.7u 0 3.702u {vdd})
+* SIGN flop held in reset
+vrst rsts 0 dc 0
 rrst rsts rstn 1k
 xsign sign_q sign_qn SCK sign_qn rstn VDD 0 sg13g2_dfrbp_1
 rsign sign_q SIGN 1k
 
 * coarse code 0, fine code 512
 vlow low 0 0
-vhigh high 0 dc {vdd} pwl(0 0 1u {vdd})
+vhigh high 0 dc {vdd}
 rc5 low C5 1k
 rc4 low C4 1k
 rc3 low C3 1k
@@ -50,8 +54,7 @@ rf0 low F0 1k
 
 * loop broken between IN and the amplifier's inverting gate (Tian's method).
 * The injection source is 0 V at DC, so every DC path of the loop stays and
-* the operating point is that of the closed amplifier; the gate side is
-* about 0.1 pF against 6.6 pF at IN, and the current run corrects what is left.
+* the operating point is that of the closed amplifier.
 xamp VDD 0 IBIAS IN gate OUT PHR PHRB IBCMP chargeamp_open
 vinj gate IN dc 0 ac 0
 iinj 0 IN dc 0 ac 0
@@ -76,6 +79,36 @@ set num_threads=1
 foreach mode 1 0
   alterparam ckdc=$mode
   reset
+
+  * optran 0 0 0 skips the DC solution, which has no answer in sense; every
+  * analysis below repeats the 3.5 us transient for its own operating point
+  if $mode = 1
+    set label = sense
+    optran 0 0 0 5n 3.5u 0
+  else
+    set label = reset
+    optran 1 1 1 5n 3.5u 0
+  end
+
+  * phases and the held VCM must be those of the mode
+  op
+  let vdd_op = v(vsup)
+  let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
+  if $mode = 1
+    let state_ok = (v(PHR) lt 0.1*vdd_op) and (v(PHX) gt 0.9*vdd_op) and (vcm_error lt 5m)
+  else
+    let state_ok = (v(PHR) gt 0.9*vdd_op) and (v(PHX) lt 0.1*vdd_op) and (vcm_error lt 5m)
+  end
+  let in_op = v(IN)
+  let out_op = v(OUT)
+  let vcm_op = v(xamp.VCM)
+  let hold_op = v(xcmp.hold)
+  echo "$label: IN $&in_op OUT $&out_op VCM $&vcm_op hold $&hold_op"
+  if state_ok = 0
+    echo "$label: operating point not in $label, no figures"
+    continue
+  end
+
   alter vinj acmag=1
   alter iinj acmag=0
   ac dec 40 1k 10g
@@ -89,17 +122,25 @@ foreach mode 1 0
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  meas ac fc when loop_db=0 fall=1
-  meas ac phase_c find loop_deg at=fc
-  let pm_deg = 180 + phase_c
-  let fc_mhz = fc/1e6
-  let dc_gain_db = loop_db[0]
-  if $mode = 1
-    echo "mode sense"
-  else
-    echo "mode reset"
+  meas ac fc_$label when loop_db=0 fall=1
+  meas ac phase_$label find loop_deg at=fc_$label
+  let pm = 180 + phase_$label
+  let fc_mhz = fc_$label/1e6
+  set pm_$label = "$&pm"
+  set fc_$label = "$&fc_mhz"
+end
+
+* figures only when both modes gave a margin
+if $?pm_sense & $?pm_reset
+  let pm_sense_deg = $pm_sense
+  let pm_reset_deg = $pm_reset
+  let fc_sense_mhz = $fc_sense
+  let fc_reset_mhz = $fc_reset
+  let pm_deg = pm_sense_deg
+  if pm_reset_deg lt pm_sense_deg
+    let pm_deg = pm_reset_deg
   end
-  print pm_deg fc_mhz dc_gain_db
+  print pm_deg pm_sense_deg pm_reset_deg fc_sense_mhz fc_reset_mhz
 end
 .endc
 .end

@@ -34,6 +34,7 @@ xdut VDD 0 PHX F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 IN fine
 
 * the ladder output is what Coff turns into charge; its drive sees IN as a virtual ground
 .control
+set num_threads=1
 * ngspice forgets vectors at each new analysis, so results are kept as variables
 alterparam code=0
 reset

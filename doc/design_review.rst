@@ -148,3 +148,54 @@ polarity were given to a fresh reviewer with the specification alone.
      - Minor
      - The datasheet states a minimum RST_N pulse.
      - No simulation; a datasheet rule.
+
+Review of the hold timing
+-------------------------
+
+In the first whole-channel runs the comparator's hold and the amplifier's reset opened on the same PHR
+edge, and the reset switch's charge moved OUT by about -18 mV within 1 ns of that edge (cal at tt,
+schematic). The hold now opens at the clock's rise, td before the reset and VCM switches, and the step is
+taken against OUT just before that rise. This change went to a fresh reviewer with the specification
+alone, who worked it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The last 20 ns of PHR now hold the hold switch's own charge and the clock's rise, which move IN by
+       20 to 150 uV the same way in every cycle. The IN check fails on that and would hide a real
+       settling fault.
+     - Blocks ``in_settle``
+     - IN is judged over the 20 ns that end 1 ns before the hold opens.
+     - Row ``in_settle``; step script test with a kick after the hold opens and a jump at the reset
+       opening (``cal-1`` to ``cal-3``).
+   * - The span bench reads each end against the channel's own switch offset, about 3.6 fF at tt, so one
+       end reads low by that much; at ff_hot with cap_bcs it could come near 60 fF.
+     - Degrades ``fine_span`` margin
+     - None yet. The lower end still reads 78 fF at ss_cold.
+     - span at every corner (row ``fine_span``). Subtracting the step at code 512 is not built.
+   * - A START edge inside a flop's setup window is caught one edge late, so DONE can come at the 21st
+       edge after START, and a START shorter than one clock can be lost.
+     - Minor
+     - START is edge-detected after two flops preset high, so a START held through the reset does not
+       rerun the search. The datasheet asks for a START pulse of at least one clock cycle.
+     - ``make cosim-test`` (20 edges from START).
+   * - The noise estimate counted plain kT/C at IN and left out the VCM sample, about 0.37 fF rms in all
+       against 0.3 fF.
+     - Minor (reported)
+     - The reset part of the noise bench integrates V(IN) minus V(VCM), which holds both terms.
+     - noise at every corner.
+   * - Halving the hold and settling terms does not bring the residual budget to the 0.5 fF stretch row;
+       the sum is 0.66 fF.
+     - Minor
+     - None; the stretch row gates nothing and is printed.
+     - Row ``residual_stretch`` (printed).
+   * - At reltol 1e-4 the solver's band on IN is about 36 uV, three times the 12 uV of the IN check.
+     - Degrades the IN check's meaning
+     - None yet. Tightening reltol multiplies the cal run's CPU time, which is already near its 5 minute
+       budget.
+     - Row ``in_settle`` stands as written; its figures below 12 uV are within the solver's band.

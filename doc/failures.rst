@@ -26,3 +26,68 @@ rippled through 54 cells. The deck's ``tran 1n`` also capped the step at 1 ns. A
 made ngspice cut trtol from 7 to 1. Fix: each td is three delay cells loaded with about 800 fF of MIM and
 a buffer (td 5.4 ns at ff_hot, 8.3 ns at tt, 15 ns at ss_cold), the transient runs with ``tran 5n``, and
 the deck sets ``.option xtrtol=7``. The same slice then took 24 s.
+
+Residual of -4.7 fF at every mismatch
+-------------------------------------
+The first full sign-off run read a residual between -3.6 and -6.0 fF at every corner and mismatch, while
+the codes were right. Cause: the step script took OUT's reference at the 50 % point of PHR's fall, but the
+reset switch's charge moves OUT by about -18 mV within 1 ns of that edge (cal at tt, schematic). The
+comparator's hold, opening on the same edge, had kept the level before the jump, so the loop nulled a step
+that the script read 18 mV larger. Fix: the hold now opens at the clock's rise, td before the reset, and
+the script reads OUT 1 ns before that rise, which is the level the comparator holds. The same waveform then
+gives -0.02 fF at +0.6 pF.
+
+IN and VCM checks read the switches' own charge
+-----------------------------------------------
+``in_settle`` read up to 7.6 mV and ``vcm_drift`` up to 0.97 mV. Cause: the IN window ended at PHR's 50 %
+point, inside the opening, and the VCM change was taken from that point, before the VCM switch's charge had
+landed. Fix: IN is judged over the 20 ns that end 1 ns before the hold opens, and VCM from 1 ns before PHX
+rises to 1 ns before the strobe, which is the change across PHX that the check is meant to catch.
+
+VCM moves across PHX
+--------------------
+With the VCM change measured across PHX, the 4 pF capacitor still moved by 12 to 13 uV at tt against the
+10 uV of ``vcm_drift``. The first guess was the input pair's tail, which moves when IN is kicked at PHX's
+rise and couples onto VCM through the gate. An 8 pF capacitor, with the string halved to 6 kOhm units, was
+tried and gave 13.1 uV at -1.5 pF (cal at tt, schematic), so the coupling is not the main cause. The change
+was taken back and the row stays open.
+
+No sense-mode operating point for stab
+--------------------------------------
+In sense, IN, the held VCM and the comparator's hold node have no DC path. gmin and source stepping failed,
+and ngspice fell back to a transient operating point with the PWL supply at 0 V, so the sense loop gain
+never crossed 0 dB. A bias from PHR held just above VCM was tried and dropped, because the same level
+leaks the reset switch across Cf and moved the margin by up to 27 degrees at ff_hot. Fix: plain dc sources
+and ``optran``, with the clock's rise slowed to 3 us by a bench capacitor, so the operating point is the end
+of a transient that passes through a reset and opens the switches as a real cycle does.
+
+Noise estimate three times the plan's
+-------------------------------------
+The noise bench gives 0.84 to 0.90 fF rms per decision against the plan's 0.3 fF. The reset part (0.73 to
+0.82 fF) is about 95 uV of IN against VCM over the 6 to 9 MHz reset loop, and the sense part (0.38 to
+0.41 fF) is about 17 nV/rtHz at the input times a noise gain of 41 over about 3 MHz. No fix yet: the
+figure is reported, not bounded, but it is close to the 1 fF residual, and the noiseless transient runs
+cannot show it. More input-pair transconductance or a narrower reset loop would lower it.
+
+CMP late at ss_cold
+-------------------
+``cmp_hold`` counted 2 errors at ss_cold: within 2 mV of the trip point CMP settled 3.2 to 3.4 ns after the
+strobe instead of within 2 ns (cmp_offset bench, schematic). Four causes added up. The StrongARM's turn-on
+lifted the preamp outputs by 0.12 V through its input pair, which starved that pair at 1.08 V and -40 C and
+reached the hold node as 1.4 mV of offset. The loaded NAND gave a 0.8 ns clock edge. The StrongARM
+devices were at L 0.4 um. And a buffer on the latch added two gate delays. Fix, in the order tried, with the
+worse direction's settling time at ss_cold: 200 fF MIM on each preamp output (3.37 to 2.67 ns), a tapered
+clock driver ending in an inv_16 (2.40 ns), L 0.3 um in the StrongARM (2.25 ns), 1 um reset switches and
+CMP taken from a copy of the latch's NOR gate (1.84 ns), and a doubled tail (1.69 ns). Doubling the tail
+alone gave 3.14 ns and tying the StrongARM pair's well to its tail gained nothing; both were dropped. The
+nominal offset at ff_hot rose from 0.08 to 0.98 mV with the preamp output capacitors, and the cause is not
+found yet.
+
+Cal transient stalled at clock falls
+------------------------------------
+With the new comparator, the cal run at tt and -1.5 pF stopped with "timestep too small" 0.6 ns after a
+fall of CLK (at 2, 4, 8, 21 or 24 us, depending on the solver options) or during the supply ramp. Changing
+xtrtol, itl4, rshunt, abstol, vntol or the KLU solver only moved the stop. The inv_16 clock driver and the
+StrongARM's latch nodes had no wire load at all; that this is the cause is inferred from what fixed it, not
+shown. Fix: estimated wire loads in the latch (10 fF on the StrongARM clock, 3 fF on
+each latch node and on the tail). The run then completed, as did runs with a smaller driver or none.

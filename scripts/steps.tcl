@@ -4,7 +4,8 @@
 namespace eval steps {
     variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | span FILE_HIGH FILE_LOW"
 
-    # Seconds before the strobe at which the step is read, and the test capacitor in fF
+    # Seconds before the strobe, the hold's opening and PHX at which a level is read, and the
+    # test capacitor in fF
     variable strobe_lead 1e-9
     variable test_ff 10.0
     variable settle_window 20e-9
@@ -186,16 +187,29 @@ proc steps::range_over {wave name start stop} {
 
 # Cycles and steps
 
-# Each cycle is {t_open t_strobe step}. A PHR fall with a second PHR fall before the next STB rise
-# is dropped, so a glitch during the supply ramp cannot pair two openings with one strobe.
+# Each cycle is {t_open t_strobe step t_hold}. The comparator holds OUT when STB falls, just before PHR
+# opens, so the step is OUT before the strobe less OUT before that STB fall. A PHR fall with no STB
+# fall ahead of it, or with a second PHR fall before the next STB rise, is dropped, so a glitch
+# during the supply ramp cannot pair two openings with one strobe.
 proc steps::cycles {wave} {
     variable strobe_lead
     set opens [edges $wave phr fall]
     set strobes [edges $wave stb rise]
+    set holds [edges $wave stb fall]
     set result {}
     set count [llength $opens]
     for {set k 0} {$k < $count} {incr k} {
         set t_open [lindex $opens $k]
+        set t_hold {}
+        foreach t $holds {
+            if {$t >= $t_open} {
+                break
+            }
+            set t_hold $t
+        }
+        if {$t_hold eq "" || $t_hold - $strobe_lead < [lindex [dict get $wave time] 0]} {
+            continue
+        }
         set t_strobe {}
         foreach t $strobes {
             if {$t > $t_open} {
@@ -209,8 +223,8 @@ proc steps::cycles {wave} {
         if {$k + 1 < $count && [lindex $opens [expr {$k + 1}]] < $t_strobe} {
             continue
         }
-        set step [expr {[value_at $wave out [expr {$t_strobe - $strobe_lead}]] - [value_at $wave out $t_open]}]
-        lappend result [list $t_open $t_strobe $step]
+        set step [expr {[value_at $wave out [expr {$t_strobe - $strobe_lead}]] - [value_at $wave out [expr {$t_hold - $strobe_lead}]]}]
+        lappend result [list $t_open $t_strobe $step $t_hold]
     }
     return $result
 }
@@ -279,7 +293,7 @@ proc steps::mode_cal {path mismatch} {
     if {![is_number $mismatch]} {
         fail "mismatch \"$mismatch\" is not a number"
     }
-    set wave [read_wave $path {time out phr stb test sck rstn done in vcm}]
+    set wave [read_wave $path {time out phr phx stb test sck rstn done in vcm}]
 
     # Release, clock edges and DONE
     set releases [edges $wave rstn rise]
@@ -336,10 +350,13 @@ proc steps::mode_cal {path mismatch} {
     }
     set offset [expr {[lindex $sign_cycle 2] / $gain}]
 
-    # IN at the end of each reset
+    # IN over 20 ns of each reset, up to 1 ns before the hold opens. The hold's charge and the
+    # clock's rise disturb IN after that by the same amount in every cycle, so they are left out.
     set in_settle {}
-    foreach t_end [edges $wave phr fall] {
-        if {$t_end > $t_release} {
+    foreach cycle $cycles {
+        lassign $cycle t_open t_strobe step t_hold
+        if {$t_hold > $t_release} {
+            set t_end [expr {$t_hold - $strobe_lead}]
             lassign [range_over $wave in [expr {$t_end - $settle_window}] $t_end] low high
             set spread [expr {$high - $low}]
             if {$in_settle eq "" || $spread > $in_settle} {
@@ -351,13 +368,24 @@ proc steps::mode_cal {path mismatch} {
         fail "$path: no reset ends after the release"
     }
 
-    # VCM across the sense phase from the ninth SCK edge on
+    # VCM across PHX from the ninth SCK edge on
     set t_ninth [lindex $clock_edges 8]
+    set sense_starts [edges $wave phx rise]
     set vcm_drift {}
     foreach cycle $cycles {
         lassign $cycle t_open t_strobe
+        set t_sense {}
+        foreach t $sense_starts {
+            if {$t > $t_open && $t < $t_strobe} {
+                set t_sense $t
+                break
+            }
+        }
         if {$t_strobe > $t_ninth} {
-            set drift [expr {abs([value_at $wave vcm [expr {$t_strobe - $strobe_lead}]] - [value_at $wave vcm $t_open])}]
+            if {$t_sense eq ""} {
+                fail "$path: no PHX rise between the opening at $t_open and its strobe"
+            }
+            set drift [expr {abs([value_at $wave vcm [expr {$t_strobe - $strobe_lead}]] - [value_at $wave vcm [expr {$t_sense - $strobe_lead}]])}]
             if {$vcm_drift eq "" || $drift > $vcm_drift} {
                 set vcm_drift $drift
             }

@@ -86,15 +86,16 @@ proc near {expected actual} {
 customMatch near near
 
 # Linear ramp
-# OUT rises 10 mV/us and the step spans 10 ns to 499 ns, so 4.89 mV. Reading at the strobe
-# itself gives 4.90 and using the wrong PHR edge changes the sign.
+# OUT rises 10 mV/us. STB falls at 1 ns and at 1000 ns, so the steps span 0 to 499 ns and 999 to
+# 1499 ns, 4.99 and 5.00 mV. Reading from the PHR edge gives 4.89, reading at the strobe itself
+# adds 0.01, and using the wrong PHR edge changes the sign.
 test ramp-1 {ramp steps} -match near -body {
     figures steps [case ramp.txt]
-} -result {step_mv 4.89 step_mv 4.89}
+} -result {step_mv 4.99 step_mv 5.00}
 
 test ramp-2 {inverted ramp negates the steps} -match near -body {
     figures steps [case ramp_inverted.txt]
-} -result {step_mv -4.89 step_mv -4.89}
+} -result {step_mv -4.99 step_mv -5.00}
 
 test spike-1 {reset spike right after the strobe is not seen} -match near -body {
     figures steps [generated spiked.txt]

@@ -58,7 +58,8 @@ proc cases::periodic {cycles high_from high_to} {
     return [logic $windows]
 }
 
-# OUT with one step a cycle (volts), moving from k+20n to k+300n and reset from k+510n to k+560n.
+# OUT with one step a cycle (volts): it jumps by -20 mV as the reset opens at k+10n, moves from k+20n
+# to k+300n and is reset from k+510n to k+560n.
 # A spike of the given height starts at the strobe, and a dip to dip_level sits in k+700n..k+800n
 # while PHX is low, so neither may reach a figure.
 proc cases::out_wave {steps {spike 0.0} {dip_level {}}} {
@@ -69,7 +70,8 @@ proc cases::out_wave {steps {spike 0.0} {dip_level {}}} {
     foreach step $steps {
         set base [expr {$k * $period}]
         set level [expr {$rest + $step}]
-        lappend points [expr {$base + 20e-9}] $rest [expr {$base + 300e-9}] $level
+        lappend points [expr {$base + 9e-9}] $rest [expr {$base + 11e-9}] [expr {$rest - 20e-3}]
+        lappend points [expr {$base + 20e-9}] [expr {$rest - 20e-3}] [expr {$base + 300e-9}] $level
         lappend points [expr {$base + 500e-9}] $level
         if {$spike != 0.0} {
             lappend points [expr {$base + 503e-9}] [expr {$level + $spike}]
@@ -84,8 +86,9 @@ proc cases::out_wave {steps {spike 0.0} {dip_level {}}} {
     return $points
 }
 
-# IN moves by settle(k) over the last 20 ns of the reset that ends at k+10n, after a large
-# excursion early in the reset that the figure must not see
+# IN moves by settle(k) over the 20 ns before the hold opens at k (STB falls there), after a large
+# excursion early in the reset. The hold's kick after k and the jump as the reset opens at k+10n
+# must not reach the figure.
 proc cases::in_wave {cycles settle} {
     variable period
     variable in_base
@@ -93,14 +96,18 @@ proc cases::in_wave {cycles settle} {
     for {set k 0} {$k < $cycles} {incr k} {
         set base [expr {$k * $period}]
         set delta [expr {[dict exists $settle $k] ? [dict get $settle $k] : 2e-6}]
-        lappend points [expr {$base - 10e-9}] $in_base [expr {$base + 10e-9}] [expr {$in_base + $delta}]
+        lappend points [expr {$base - 21e-9}] $in_base [expr {$base - 1e-9}] [expr {$in_base + $delta}]
+        lappend points [expr {$base + 1e-9}] [expr {$in_base + $delta + 200e-6}]
+        lappend points [expr {$base + 9e-9}] [expr {$in_base + $delta + 200e-6}]
+        lappend points [expr {$base + 11e-9}] [expr {$in_base + 3e-3}]
         lappend points [expr {$base + 40e-9}] [expr {$in_base + 1e-3}] [expr {$base + 510e-9}] [expr {$in_base + 1e-3}]
         lappend points [expr {$base + 530e-9}] [expr {$in_base + 2e-3}] [expr {$base + 600e-9}] $in_base
     }
     return $points
 }
 
-# VCM drifts by drift(k) between the opening and the strobe of cycle k
+# VCM jumps as its sample switch opens and moves again before PHX rises at k+30n, which the figure
+# must not see, then drifts by drift(k) during PHX up to the strobe of cycle k
 proc cases::vcm_wave {cycles drift} {
     variable period
     variable vcm_base
@@ -108,8 +115,11 @@ proc cases::vcm_wave {cycles drift} {
     for {set k 0} {$k < $cycles} {incr k} {
         set base [expr {$k * $period}]
         set delta [expr {[dict exists $drift $k] ? [dict get $drift $k] : 1e-6}]
-        lappend points [expr {$base + 20e-9}] $vcm_base [expr {$base + 400e-9}] [expr {$vcm_base + $delta}]
-        lappend points [expr {$base + 510e-9}] [expr {$vcm_base + $delta}] [expr {$base + 560e-9}] $vcm_base
+        lappend points [expr {$base + 9e-9}] $vcm_base [expr {$base + 11e-9}] [expr {$vcm_base - 1e-3}]
+        lappend points [expr {$base + 25e-9}] [expr {$vcm_base - 0.5e-3}]
+        lappend points [expr {$base + 40e-9}] [expr {$vcm_base - 0.5e-3}]
+        lappend points [expr {$base + 400e-9}] [expr {$vcm_base - 0.5e-3 + $delta}]
+        lappend points [expr {$base + 510e-9}] [expr {$vcm_base - 0.5e-3 + $delta}] [expr {$base + 560e-9}] $vcm_base
     }
     return $points
 }
@@ -198,6 +208,7 @@ proc cases::cal {path args} {
     set columns [dict create \
         out [out_wave $steps] \
         phr [periodic $cycles 510e-9 1010e-9] \
+        phx [periodic $cycles 30e-9 520e-9] \
         stb [periodic $cycles 500e-9 1000e-9] \
         test [logic [list [dict get $options test]]] \
         sck [periodic $cycles 530e-9 1030e-9] \
@@ -261,7 +272,8 @@ proc cases::write_all {folder} {
     span [file join $folder span_low_b.txt] 24e-3 -126e-3 -200e-3
     span [file join $folder span_high_inverted.txt] -40e-3 -90e-3 -200e-3 -1.0
 
-    spiked [file join $folder spiked.txt] {-5e-3 7e-3 -3e-3 2e-3}
+    # The first cycle has no STB fall ahead of it inside the file, so it is not read
+    spiked [file join $folder spiked.txt] {9e-3 -5e-3 7e-3 -3e-3 2e-3}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
