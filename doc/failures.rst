@@ -91,3 +91,13 @@ xtrtol, itl4, rshunt, abstol, vntol or the KLU solver only moved the stop. The i
 StrongARM's latch nodes had no wire load at all; that this is the cause is inferred from what fixed it, not
 shown. Fix: estimated wire loads in the latch (10 fF on the StrongARM clock, 3 fF on
 each latch node and on the tail). The run then completed, as did runs with a smaller driver or none.
+
+Cal transient stalled on VDD
+----------------------------
+Even with the wire loads, the full sign-off run stopped 3 of its 13 cal runs with "timestep too small":
+at tt and 0 pF 0.6 ns after a fall of CLK, and at ss_cold and -1.5 and +1.5 pF at a rise of PHX. A 3 us
+copy of the tt run with the SAR logic replaced by fixed codes stopped at the same point and named VDD as
+the node in trouble. Cause: the channel had no capacitance of its own on VDD, so the bench's 1 Ohm supply
+path alone fed every clock edge. Fix: 20 pF of MIM decoupling in the top level. The three runs then
+completed, with residuals of -0.09 fF (tt, 0 pF), -0.12 fF (ss_cold, -1.5 pF) and -0.09 fF (ss_cold,
++1.5 pF) from the cal bench on the schematic.

@@ -33,6 +33,14 @@ xcoarse VDD VSS PHX sign_i c5_i c4_i c3_i c2_i c1_i c0_i IN EXP EXN coarse
 xfine VDD VSS PHX f9_i f8_i f7_i f6_i f5_i f4_i f3_i f2_i f1_i f0_i IN fine
 xcmp VDD VSS IBCMP OUT PHR PHRB STB cmp_i comparator
 
+* supply decoupling, 20 pF of MIM
+* Without it the bench's 1 Ohm supply path leaves VDD with no capacitance of its
+* own, and the transient stalled at clock edges with trouble on VDD.
+xcdec1 VDD VSS cap_cmim w=57.7u l=57.7u
+xcdec2 VDD VSS cap_cmim w=57.7u l=57.7u
+xcdec3 VDD VSS cap_cmim w=57.7u l=57.7u
+xcdec4 VDD VSS cap_cmim w=57.7u l=57.7u
+
 * estimated wire loads between the blocks
 CwIN IN VSS 50f
 CwOUT OUT VSS 20f
