@@ -69,7 +69,7 @@ CPU time of one run of each bench on this machine, with about eight runs sharing
 | noise | about 1.3 min |
 | weights | about 8 s |
 
-A cal run is over its 5 minute budget, and the whole of `.ci/run` takes about 34 minutes on 8 cores,
+A cal run is over its 5 minute budget, and the whole of `.ci/run` takes 30 to 34 minutes on 8 cores,
 against the 30 minutes that CI aims at.
 
 ## Using it
