@@ -374,14 +374,14 @@ proc steps::mode_cal {path mismatch} {
     set vcm_drift {}
     foreach cycle $cycles {
         lassign $cycle t_open t_strobe
-        set t_sense {}
-        foreach t $sense_starts {
-            if {$t > $t_open && $t < $t_strobe} {
-                set t_sense $t
-                break
-            }
-        }
         if {$t_strobe > $t_ninth} {
+            set t_sense {}
+            foreach t $sense_starts {
+                if {$t > $t_open && $t < $t_strobe} {
+                    set t_sense $t
+                    break
+                }
+            }
             if {$t_sense eq ""} {
                 fail "$path: no PHX rise between the opening at $t_open and its strobe"
             }
