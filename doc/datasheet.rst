@@ -133,7 +133,8 @@ Calibration sequence
 --------------------
 
 1. RST_N low resets the logic to zero trim: SIGN 0, coarse code 0, fine code 512. The clock should run for
-   at least four cycles before the release, so that the VCM sample has settled from power-up.
+   at least two cycles at full supply before the release. With the two cycles of the release's
+   synchroniser, the VCM sample then has four resets to settle from power-up before the sign decision.
 2. The release passes through two flops on SCK, so the first decision follows a full reset and sense
    cycle. The third SCK edge after the release stores CMP as SIGN.
 3. Edges 4 to 9 set the coarse bits from the MSB. A bit stays set while the decision still equals SIGN, so

@@ -125,7 +125,8 @@ polarity were given to a fresh reviewer with the specification alone.
    * - With 4 pF the VCM capacitor settles over only two time constants a reset, so a check of IN alone
        false-fails when VCM is disturbed, and VCM needs about four resets from power-up.
      - Degrades margin
-     - IN is judged against the held VCM, and the cal bench runs four clock cycles before the release.
+     - IN is judged against the held VCM. The cal bench runs two clock cycles at full supply before the
+       release, and the release's two synchroniser cycles add two more resets before the sign decision.
      - Row ``in_settle`` (IN minus VCM).
    * - Each leg driver's on resistance adds to its 2R leg only, so a difference between the PMOS and NMOS
        resistance makes the ladder nonlinear between major transitions. A model built from ten weights

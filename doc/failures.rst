@@ -101,3 +101,49 @@ the node in trouble. Cause: the channel had no capacitance of its own on VDD, so
 path alone fed every clock edge. Fix: 20 pF of MIM decoupling in the top level. The three runs then
 completed, with residuals of -0.09 fF (tt, 0 pF), -0.12 fF (ss_cold, -1.5 pF) and -0.09 fF (ss_cold,
 +1.5 pF) from the cal bench on the schematic.
+
+Cal runs stopped on a NaN Newton iterate
+----------------------------------------
+The two fixes above moved the stops but did not end them: in every full sign-off run one to three cal runs
+still stopped with "timestep too small, cause unrecorded", a different set after every circuit change.
+The cause was found with a copy of ngspice 45 built from its release sources with the installed binary's
+build options (its ``--enable-predictor`` among them), which reproduced the installed binary's stop at
+tt and +1.5 pF. That copy was instrumented to print every Newton iterate that leaves the rails and every
+OSDI instance that loads a value that is not finite. It was used for this diagnosis only and is not part of
+the project.
+
+What happens is the same at every stop. A step of about 1 ns is tried across a switching cascade: at tt
+and +1.5 pF the 0.8 ns step from 15.0006 us as CLK falls through the input buffer's threshold, which
+carries the strobe, the StrongARM's clock driver, the latch, CMP and its buffer; at tt and +0.6 pF (in a
+later version of the deck) the 1.1 ns step in which the third delay tap switches PHX and SCK. Newton's
+iterates leave the rails within a few iterations (the StrongARM tail at 25 V, a latch node at 1.3 kV, an
+XOR node in the coarse block at 39 kV, then CMP at 8 MV), and PSP103 returns NaN from its junction
+exponentials. PSP103 as compiled in the kit has no voltage limiting, so nothing holds the first runaway.
+ngspice then cuts the step and starts the next attempt from that last iterate, not from the last accepted
+time point. Built-in SPICE devices would predict their own bias from their stored states at that point,
+but the OSDI devices read the iterate itself, so every retry loads NaN and the step shrinks to the
+minimum. Hence the stop with no trouble node, and hence why no smaller step or other solver option helped.
+The same release sources built without ``--enable-predictor`` completed this run, which is why the stops
+move with any change to the deck: they depend on whether one trial step happens to span a cascade.
+
+The cause lies in the simulator and the compiled model, and no change to the circuit removes it: any
+switching cascade can start a runaway in a large enough step. The cal bench now keeps the steps small
+where the cascades are, which works round the simulator.
+
+- Every edge of CLK is written as four straight pieces (the same waveform as a pulse), and a source that
+  drives only its own resistor puts a breakpoint every 1 ns for 60 ns after each clock edge. That covers
+  every phase edge, code change and strobe at every corner (3 td is 45 ns at ss_cold). A breakpoint
+  restarts the step at a tenth of the gap, so steps in those windows stay near 0.4 ns or shorter.
+- The SCK and CMP pins carry the inputs they drive (20 and 10 fF), and the comparator's spare NOR output
+  the same 3 fF wire load as CMP. CMP, SCK and that output were among the first nodes to run away.
+- The clock starts once the supply ramp is over. A run at ss_cold and 0 pF stopped at 0.71 us, 210 ns
+  after the first clock edge, with VDD near 0.77 V on its ramp and outside the guard's windows.
+
+Without the guard, 2 of the 13 runs of the sign-off set stopped (tt at -0.6 and +0.6 pF, at a PHX rise).
+With it, those two completed, but a run at ss_cold and -1.5 pF then stopped on a 0.41 ns step at PHR's
+rise, and with the loads added, the run at ss_cold and 0 pF stopped in the supply ramp. With all three
+changes every one of the 13 runs completed, and so did the cal runs at -1.2, -0.9, -0.3, +0.3, +0.9 and
++1.2 pF at tt (signoff sim, schematic). Small steps make a runaway rarer, not impossible, so a stop can
+come back with any change to the circuit or the deck. The guard costs about 15 % more CPU time. The
+bench also saves only the nodes that it measures now (370 to 830 MB a run before) and releases the reset
+after two resets at full supply instead of four clock cycles from the start of the ramp.
