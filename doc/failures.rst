@@ -134,16 +134,20 @@ where the cascades are, which works round the simulator.
   drives only its own resistor puts a breakpoint every 1 ns for 60 ns after each clock edge. That covers
   every phase edge, code change and strobe at every corner (3 td is 45 ns at ss_cold). A breakpoint
   restarts the step at a tenth of the gap, so steps in those windows stay near 0.4 ns or shorter.
-- The SCK and CMP pins carry the inputs they drive (20 and 10 fF), and the comparator's spare NOR output
-  the same 3 fF wire load as CMP. CMP, SCK and that output were among the first nodes to run away.
+- The SCK and CMP pins carry the inputs they drive (20 and 10 fF). Both were among the first nodes to run
+  away, with no capacitance but their drivers' junctions.
 - The clock starts once the supply ramp is over. A run at ss_cold and 0 pF stopped at 0.71 us, 210 ns
   after the first clock edge, with VDD near 0.77 V on its ramp and outside the guard's windows.
 
 Without the guard, 2 of the 13 runs of the sign-off set stopped (tt at -0.6 and +0.6 pF, at a PHX rise).
 With it, those two completed, but a run at ss_cold and -1.5 pF then stopped on a 0.41 ns step at PHR's
-rise, and with the loads added, the run at ss_cold and 0 pF stopped in the supply ramp. With all three
-changes every one of the 13 runs completed, and so did the cal runs at -1.2, -0.9, -0.3, +0.3, +0.9 and
-+1.2 pF at tt (signoff sim, schematic). Small steps make a runaway rarer, not impossible, so a stop can
-come back with any change to the circuit or the deck. The guard costs about 15 % more CPU time. The
-bench also saves only the nodes that it measures now (370 to 830 MB a run before) and releases the reset
-after two resets at full supply instead of four clock cycles from the start of the ramp.
+rise, and with the pin loads added, the run at ss_cold and 0 pF stopped in the supply ramp. A 3 fF wire
+load on the comparator's spare NOR output, which ran away first in that ss_cold run, was tried as well and
+taken back: it changed the comparator for every bench, and the sign-off run then lost stab and noise at
+tt (their transient operating point stopped) and one cmp_offset sample (a stop in its supply ramp).
+
+With the guard, the pin loads and the later clock, all 13 runs completed in signoff sim on the schematic
+(2026-12-23). Small steps make a runaway rarer, not impossible, so a stop can come back with any change to
+the circuit or the deck. The guard costs about 15 % more CPU time. The bench also saves only the nodes
+that it measures now (370 to 830 MB a run before) and releases the reset after two resets at full supply
+instead of four clock cycles from the start of the ramp.

@@ -88,7 +88,5 @@ xsrqb qb lb q VDD VSS sg13g2_nor2_1
 * lb keeps la and lb equally loaded.
 xcmp CMP la qb VDD VSS sg13g2_nor2_1
 xcmpb cmpb lb q VDD VSS sg13g2_nor2_1
-* estimated wire load of the spare output, like the one that CMP drives
-Cwcmpb cmpb VSS 3f
 
 .ends comparator
