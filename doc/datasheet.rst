@@ -149,8 +149,8 @@ must stay low for at least one clock cycle.
 Measured figures
 ----------------
 
-The figures come from the sign-off run of 2026-12-22 on the schematic (no block is drawn yet and the
-model is not built). Misses are listed with the rest.
+The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23, on the schematic
+(no block is drawn yet and the model is not built). Misses are listed with the rest.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ model is not built). Misses are listed with the rest.
      - Corners
    * - Residual input-referred offset after trim
      - within ±1 fF
-     - -0.30 to -0.01 fF
+     - -0.277 to -0.054 fF
      - tt, ss_cold, ff_hot
    * - Clock cycles from release to DONE
      - 20 or fewer
@@ -170,12 +170,12 @@ model is not built). Misses are listed with the rest.
      - all
    * - Supply current during calibration
      - 300 uA or less
-     - 142 to 144 uA
+     - 142.5 to 144.2 uA
      - tt
    * - Offset before trim, 0 pF
      - reported
-     - 1.12 fF
-     - tt
+     - 0.79 to 1.10 fF
+     - all
    * - Fine-trim span, each end
      - 60 fF or more
      - 64.1 to 80.1 fF
@@ -202,7 +202,7 @@ model is not built). Misses are listed with the rest.
      - tt
    * - Held VCM change across PHX
      - 10 uV or less (own row)
-     - up to 73 uV at ff_hot (miss)
+     - up to 72 uV at ff_hot (miss)
      - all
    * - Lowest OUT in PHX, span bench
      - 0.25 V or more (own row)
@@ -212,9 +212,10 @@ model is not built). Misses are listed with the rest.
 Known limitations
 -----------------
 
-- In the last full run, 3 of the 13 calibration runs stopped in ngspice with "timestep too small" at a
-  clock edge. The figures above come from the runs that completed.
+- ngspice can stop a calibration run with "timestep too small" when a Newton iterate runs away across a
+  switching cascade. The cal bench keeps its time steps short after each clock edge, and every run of the
+  last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
 - The noise estimate, about 0.9 fF rms per decision, is close to the residual limit. The transient runs
   are noiseless and cannot show how far the final codes scatter from one calibration to the next.
-- A calibration run takes 9 to 12 minutes of CPU, against a budget of 5.
+- A calibration run takes about 5 minutes of CPU, at or just over its budget.
 - The comparator is not drawn yet, so no figure comes from an extracted layout.

@@ -100,7 +100,9 @@ copy of the tt run with the SAR logic replaced by fixed codes stopped at the sam
 the node in trouble. Cause: the channel had no capacitance of its own on VDD, so the bench's 1 Ohm supply
 path alone fed every clock edge. Fix: 20 pF of MIM decoupling in the top level. The three runs then
 completed, with residuals of -0.09 fF (tt, 0 pF), -0.12 fF (ss_cold, -1.5 pF) and -0.09 fF (ss_cold,
-+1.5 pF) from the cal bench on the schematic.
++1.5 pF) from the cal bench on the schematic. The diagnosis below showed later that VDD was only the
+first node that ngspice tests for NaN, so this was not the cause either. The decoupling stays, as any
+real supply has it.
 
 Cal runs stopped on a NaN Newton iterate
 ----------------------------------------
@@ -146,8 +148,28 @@ load on the comparator's spare NOR output, which ran away first in that ss_cold 
 taken back: it changed the comparator for every bench, and the sign-off run then lost stab and noise at
 tt (their transient operating point stopped) and one cmp_offset sample (a stop in its supply ramp).
 
-With the guard, the pin loads and the later clock, all 13 runs completed in signoff sim on the schematic
-(2026-12-23). Small steps make a runaway rarer, not impossible, so a stop can come back with any change to
-the circuit or the deck. The guard costs about 15 % more CPU time. The bench also saves only the nodes
-that it measures now (370 to 830 MB a run before) and releases the reset after two resets at full supply
-instead of four clock cycles from the start of the ramp.
+With the guard, the pin loads and the later clock, all 13 runs completed in signoff sim and again in the
+sign-off run of ``.ci/run`` on a clean clone, and so did six more runs at tt at -1.2, -0.9, -0.3, +0.3,
++0.9 and +1.2 pF (schematic, 2026-12-23). Small steps make a runaway rarer, not impossible, so a stop can
+come back with any change to the circuit or the deck. The guard costs about 15 % more CPU time (5.3
+against 4.6 minutes a run at tt, each measured with six other runs sharing the cores). The bench also
+saves only the nodes that it measures now (370 to 830 MB a run before) and releases the reset after two
+resets at full supply instead of four clock cycles from the start of the ramp.
+
+Cal run at its CPU budget
+-------------------------
+Before the changes above, a cal run at tt and +0.6 pF took 397 s of analysis time, with a few other jobs
+on the machine: 141,830 Newton iterations
+over 27,333 accepted and 10,607 rejected time points, 90 % of it in the device loads (ngspice's rusage,
+schematic). Most points fall in the first 40 ns after each clock edge. Three ways to cut it were tried on
+that run.
+
+- A maximum step of 20 ns instead of 5 ns saved 3 % of the iterations and moved the residual from -0.150
+  to -0.132 fF, while ``in_settle`` rose from 1.6 to 4.1 uV. Not kept.
+- reltol 1e-3 instead of 1e-4 halved the iterations (75,519), but moved the residual from -0.150 to
+  +0.129 fF, so the solver's own error would be a quarter of the residual limit. Not kept.
+- Saving only the measured nodes and releasing the reset 2 us earlier brought a run to about 4.6 minutes
+  with six other runs sharing the cores. Kept.
+
+The time-step guard then added about 15 %, so a run takes 5.0 minutes alone at tt and 5.5 minutes at
+ss_cold (signoff sim, 2026-12-23), at or just over the 5 minute budget. It stays listed as open.
