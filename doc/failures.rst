@@ -159,10 +159,9 @@ resets at full supply instead of four clock cycles from the start of the ramp.
 Cal run at its CPU budget
 -------------------------
 Before the changes above, a cal run at tt and +0.6 pF took 397 s of analysis time, with a few other jobs
-on the machine: 141,830 Newton iterations
-over 27,333 accepted and 10,607 rejected time points, 90 % of it in the device loads (ngspice's rusage,
-schematic). Most points fall in the first 40 ns after each clock edge. Three ways to cut it were tried on
-that run.
+on the machine: 141,830 Newton iterations over 27,333 accepted and 10,607 rejected time points, 90 % of
+it in the device loads (ngspice's rusage, schematic). Most points fall in the first 40 ns after each
+clock edge. Three ways to cut it were tried on that run.
 
 - A maximum step of 20 ns instead of 5 ns saved 3 % of the iterations and moved the residual from -0.150
   to -0.132 fF, while ``in_settle`` rose from 1.6 to 4.1 uV. Not kept.
