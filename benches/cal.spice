@@ -13,8 +13,8 @@ ibias 0 IBIAS pwl(0 0 1u 10u)
 * 1 MHz clock, 50 Ohm, 2 ns edges, starting once the supply ramp is over
 * Each edge is four straight pieces, the same waveform as a pulse, so that every
 * quarter of an edge is a breakpoint. The time step then restarts small as CLK
-* crosses the input buffer's threshold, and Newton never takes the whole strobe
-* cascade in one step, which is where the cal runs stopped.
+* crosses the input buffer's threshold, so Newton is not asked to take the whole
+* strobe cascade in one long step, which is where the cal runs stopped.
 vclk clks 0 pwl(0 0 1u 0 1.0005u {0.25*vdd} 1.001u {0.5*vdd} 1.0015u {0.75*vdd} 1.002u {vdd}
 + 1.5u {vdd} 1.5005u {0.75*vdd} 1.501u {0.5*vdd} 1.5015u {0.25*vdd} 1.502u 0 2u 0) r=1u
 rclk clks CLK 50
@@ -22,7 +22,7 @@ rclk clks CLK 50
 * time-step guard: breakpoints every 1 ns for 60 ns after each clock edge
 * Every phase edge, code change and strobe falls in these windows at every corner
 * (3 td is 45 ns at ss_cold). A breakpoint restarts the step at a tenth of the
-* gap, so no step there is longer than about 0.4 ns. The source drives only its
+* gap, so steps there stay near 0.4 ns or shorter. The source drives only its
 * own resistor.
 vstep tstep 0 pwl(0 0 1000n 0m 1001n 1m 1002n 0m 1003n 1m 1004n 0m 1005n 1m 1006n 0m 1007n 1m
 + 1008n 0m 1009n 1m 1010n 0m 1011n 1m 1012n 0m 1013n 1m 1014n 0m 1015n 1m 1016n 0m 1017n 1m 1018n 0m
