@@ -185,9 +185,10 @@ let hold_step_mv = 1e3*(hold2 - inp2)
 meas tran idda avg i(vdda) from=$&tstb3 to=$&tstb4
 let idd_ua = -1e6*idda
 
-* no figure at the wrong polarity, since the cycles are placed around a trip point
+* At the wrong polarity the cycles sit around 0 V instead of a trip point, and
+* every decision comes out inverted, so only the error count is printed.
+echo "cmp_hold_errors = $&errors"
 if ok = 1
-  echo "cmp_hold_errors = $&errors"
   echo "decision_ns = $&decision_ns"
   echo "td_ns = $&td_ns"
   echo "sck_ns = $&sck_ns"

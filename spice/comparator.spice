@@ -20,8 +20,6 @@ xholdb holdgb holdg VDD VSS sg13g2_inv_1
 xmhold hold holdg INP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdummy hold holdgb hold VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xchold hold VSS cap_cmim w=11.5u l=11.5u
-* estimated wire load
-Cwhold hold VSS 10f
 
 * preamp pair, wells on the common source, two halves a side for a common centroid
 xmina pa INP cs cs sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -67,16 +65,6 @@ xmrla la saclkn VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2
 xmrlb lb saclkn VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrda da saclkn VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrdb db saclkn VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire loads in the latch
-* Without them the inv_16 edge on the bare latch stalled the cal transient
-* (timestep too small) at clock falls.
-Cwsaclk saclkn VSS 10f
-Cwla la VSS 3f
-Cwlb lb VSS 3f
-Cwda da VSS 3f
-Cwdb db VSS 3f
-Cwtail tail VSS 3f
 
 * NOR latch holds the decision through the reset, when la and lb are both low
 xsrq q la qb VDD VSS sg13g2_nor2_1
