@@ -11,12 +11,12 @@ SAR_SOURCES := $(ROOT)/rtl/wicaptrim_sar.sv
 COSIM_WRAPPER := $(ROOT)/sim/sar_cosim.v
 COSIM_LIB := $(BUILD)/sim/sar_cosim.so
 
-.PHONY: all cosim cosim-test test-scripts test signoff cal weights clean
+.PHONY: all cosim cosim-test test-scripts test signoff cal cal-sweep cases crossings layout weights clean
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
-all: cosim
+all: cosim layout
 
 # SAR logic for d_cosim
 cosim: $(COSIM_LIB)
@@ -44,18 +44,88 @@ test-scripts:
 # Channel calibrating at typical, +0.6 pF
 # signoff sim exits non-zero on any missed row, so the job is judged on the run itself: it
 # passes when the transient completed and the step script found DONE and a residual.
-cal: $(COSIM_LIB)
+cal: $(COSIM_LIB) layout
 	mkdir -p $(BUILD)
 	cd $(ROOT) && { $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=0.6 --out build/cal || true; } | tee $(BUILD)/cal.log
 	@grep -q 'cycles=[0-9]' $(BUILD)/cal.log && grep -q 'residual_ff=' $(BUILD)/cal.log \
 	  || { echo "cal: the channel did not calibrate (no DONE or no residual, see build/cal)" >&2; exit 1; }
 
+# Cal at typical over the mismatch range, recorded in doc/records/cal_sweep.md
+# Fails when a run stops, after writing the record.
+SWEEP_PF := -1.5,-1.2,-0.9,-0.6,-0.3,0,0.3,0.6,0.9,1.2,1.5
+JOBS ?= 6
+
+cal-sweep: $(COSIM_LIB) layout
+	rm -rf $(BUILD)/cal-sweep $(BUILD)/cal-sweep.log
+	cd $(ROOT) && { $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=$(SWEEP_PF) \
+	  -j $(JOBS) --out build/cal-sweep || true; } 2>&1 | tee $(BUILD)/cal-sweep.log
+	cp $(BUILD)/cal-sweep.log $(BUILD)/cal-sweep/sim.log
+	cd $(ROOT) && $(TCLSH) scripts/records.tcl doc/records/cal_sweep.md "Cal sweep at typical" \
+	  "make cal-sweep" tt=build/cal-sweep
+	@runs=$$(grep -c '^| tt |' doc/records/cal_sweep.md); done_runs=$$(grep -c '^| tt | .* | complete |' doc/records/cal_sweep.md); \
+	echo "cal-sweep: $$done_runs of $$runs runs complete"; test "$$runs" = 11 && test "$$done_runs" = 11
+
+# Whole-channel cases outside CI at typical: a search rerun by START, and a 1 fF mismatch,
+# recorded in doc/records/cases.md. Fails when a run stops, after writing the record.
+cases: $(COSIM_LIB) layout
+	rm -rf $(BUILD)/cases
+	mkdir -p $(BUILD)/cases
+	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml retrim --corner tt --out build/cases/retrim || true; } \
+	  > $(BUILD)/cases/retrim.log 2>&1 & \
+	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml cal --corner tt --at mismatch_pf=0.001 --out build/cases/one_ff || true; } \
+	  > $(BUILD)/cases/one_ff.log 2>&1; wait
+	cp $(BUILD)/cases/retrim.log $(BUILD)/cases/retrim/sim.log
+	cp $(BUILD)/cases/one_ff.log $(BUILD)/cases/one_ff/sim.log
+	cd $(ROOT) && $(TCLSH) scripts/records.tcl doc/records/cases.md "Whole-channel cases at typical" \
+	  "make cases" retrim=build/cases/retrim one_ff=build/cases/one_ff
+	@runs=$$(grep -c '^| \(retrim\|one_ff\) |' doc/records/cases.md); done_runs=$$(grep -c '^| .* | complete |' doc/records/cases.md); \
+	echo "cases: $$done_runs of $$runs runs complete"; test "$$runs" = 2 && test "$$done_runs" = 2
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI,
+# recorded in doc/records/crossings.md
+# CROSSINGS and CROSS_BENCHES may name a subset to rerun; the record always covers every run.
+ALL_CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_lv ff_slow_passives ss_fast_passives
+ALL_CROSS_BENCHES := cal span stab cmp_timing weights
+CROSSINGS ?= $(ALL_CROSSINGS)
+CROSS_BENCHES ?= $(ALL_CROSS_BENCHES)
+
+crossings: $(COSIM_LIB) layout
+	cd $(ROOT) && for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do echo "$$corner $$bench"; done; done \
+	  | xargs -P $(JOBS) -L 1 sh -c 'rm -rf build/crossings/$$0/$$1; mkdir -p build/crossings/$$0; \
+	    at=""; [ "$$1" = cal ] && at="--at mismatch_pf=0.6"; \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$1 --corner $$0 --samples 0 $$at -j 1 --out build/crossings/$$0/$$1 \
+	      > build/crossings/$$0/$$1.log 2>&1; cp build/crossings/$$0/$$1.log build/crossings/$$0/$$1/sim.log'
+	cd $(ROOT) && $(TCLSH) scripts/records.tcl doc/records/crossings.md "Crossings of the specification's ranges" \
+	  "make crossings" $(foreach c,$(ALL_CROSSINGS),$(foreach b,$(ALL_CROSS_BENCHES),$(c)/$(b)=build/crossings/$(c)/$(b)))
+
+# Comparator layout from the kit's devices and cells, into build/layout
+# Magic exits 0 even when the script stops, so the target checks for the GDS.
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/comparator.gds
+	cd $(ROOT) && LAYOUT_DIR=$(BUILD)/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
+	  < /dev/null > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
+	@test -s $(BUILD)/layout/comparator.gds || { cat $(BUILD)/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+
 # Everything CI runs: the tests, then sign-off on every configuration
 test: test-scripts cosim-test signoff
 
-signoff: $(COSIM_LIB)
+# The configurations run side by side, each log printed when all are done, so that the short
+# comparator samples fill the cores while the channel's long runs finish.
+signoff: $(COSIM_LIB) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	cd $(ROOT) && for config in $(CONFIGS); do $(SIGNOFF) run $${config#$(ROOT)/} || exit 1; done
+	mkdir -p $(BUILD)/logs
+	cd $(ROOT) && status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $${config#$(ROOT)/} > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \
+	  code=$$(cat $(BUILD)/logs/$$name.status 2>/dev/null || echo 1); [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)/sim

@@ -1,6 +1,6 @@
 * cmp_offset: comparator offset by bisection, with the phases block
 
-.param s1=0 s2=0 s3=0 s4=0 s5=0 s6=0
+.param s1=0
 .param vb={0.3*vdd}
 
 * supplies and bias, ramped
@@ -9,19 +9,13 @@ Vddd vddd 0 pwl(0 0 100n {vdd})
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Ibcmp ibcmp 0 pwl(0 0 100n 5u)
 
-* 1 MHz clock through 50 Ohm, first rise at 300 ns, into a pad and wire load
-Vclk clks 0 pulse(0 {vdd} 300n 2n 2n 498n 1u)
+* 1 MHz clock through 50 Ohm, first rise at 150 ns, into a pad and wire load
+Vclk clks 0 pulse(0 {vdd} 150n 2n 2n 498n 1u)
 Rclk clks clk 50
 Cclk clk 0 0.5p
 
-* input steps s1 to s6, 100 ns after each clock rise, back 30 ns after each fall
-Vin ins 0 pwl(0 {vb}
-+ 400n {vb} 402n {vb+s1} 830n {vb+s1} 832n {vb}
-+ 1400n {vb} 1402n {vb+s2} 1830n {vb+s2} 1832n {vb}
-+ 2400n {vb} 2402n {vb+s3} 2830n {vb+s3} 2832n {vb}
-+ 3400n {vb} 3402n {vb+s4} 3830n {vb+s4} 3832n {vb}
-+ 4400n {vb} 4402n {vb+s5} 4830n {vb+s5} 4832n {vb}
-+ 5400n {vb} 5402n {vb+s6} 5830n {vb+s6} 5832n {vb})
+* input step s1, 100 ns after the clock's rise, back 30 ns after its fall
+Vin ins 0 pwl(0 {vb} 250n {vb} 252n {vb+s1} 680n {vb+s1} 682n {vb})
 * source impedance like the charge amplifier's output
 Rin ins inp 3k
 Cin inp 0 300f
@@ -41,17 +35,17 @@ let cpos = 0
 let cneg = 0
 let cmid = 0
 
-* polarity: +20 mV must give CMP = 0 and -20 mV CMP = 1
-alterparam s1 = 20m
+* polarity: +8 mV must give CMP = 0 and -8 mV CMP = 1
+alterparam s1 = 8m
 reset
-tran 5n 805n
+tran 5n 655n
 let const.vsup = v(vdd)[length(v(vdd))-1]
 let const.cpos = v(cmp)[length(v(cmp))-1]
 setplot const
 destroy all
-alterparam s1 = -20m
+alterparam s1 = -8m
 reset
-tran 5n 805n
+tran 5n 655n
 let const.cneg = v(cmp)[length(v(cmp))-1]
 setplot const
 destroy all
@@ -62,16 +56,17 @@ if cneg < 0.5*vsup
   let ok = 0
 end
 
-* trip point by bisection inside the +-20 mV bracket, 10 trials (39 uV)
-let lo = -20m
-let hi = 20m
+* trip point by bisection inside the +-8 mV bracket, 6 trials (250 uV)
+* The bracket is eight times the sigma, and the quantisation adds 70 uV rms to it.
+let lo = -8m
+let hi = 8m
 let trial = 0
 if ok = 1
-  while trial < 10
+  while trial < 6
     let mid = 0.5*(lo + hi)
     alterparam s1 = $&mid
     reset
-    tran 5n 805n
+    tran 5n 655n
     let const.cmid = v(cmp)[length(v(cmp))-1]
     setplot const
     destroy all
@@ -86,7 +81,7 @@ if ok = 1
   let offset_mv = 1000*trip
   echo "offset_mv = $&offset_mv"
 else
-  echo "polarity is wrong: +20 mV and -20 mV do not give CMP = 0 and CMP = 1"
+  echo "polarity is wrong or the offset is outside 8 mV: +8 mV and -8 mV do not give CMP = 0 and CMP = 1"
 end
 .endc
 .end

@@ -75,8 +75,11 @@ set num_threads=1
 * ngspice has no periodic noise analysis, so one decision is estimated from
 * two .noise runs. Reset part: the noise of IN against the held VCM, which the
 * reset's opening freezes. Sense part: the noise on OUT at the strobe. Both are
-* integrated from 1 kHz to 10 GHz. The hold's double sampling removes much of
-* the flicker noise below the clock rate, so the estimate errs high.
+* integrated from 1 kHz to 10 GHz and added as uncorrelated.
+* Left out: the hold's double sampling, which removes much of the flicker
+* noise below the clock rate (so the estimate errs high); the correlation
+* between the hold sample and the strobe sample of OUT; and the hold
+* capacitor's own kT/C, about 30 aF.
 
 * reset: plain DC operating point
 alterparam ckdc=0
@@ -95,10 +98,11 @@ let dv_reset = onoise_total
 set dv_reset = "$&dv_reset"
 
 * sense: the operating point is the end of a transient that passes through a
-* reset, since IN, VCM and the comparator's hold node have no DC path in sense
+* reset, since IN, VCM and the comparator's hold node have no DC path in sense.
+* The supplies ramp over its first 1 us, as in the stab bench.
 alterparam ckdc=1
 reset
-optran 0 0 0 5n 3.5u 0
+optran 0 0 0 5n 3.5u 1u
 op
 let vdd_op = v(vsup)
 let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
@@ -139,5 +143,6 @@ let reset_noise_af = $dv_reset*cin/$excitation*1e18
 let sense_noise_af = out_sense/gain*1e18
 let input_noise_af = sqrt(reset_noise_af^2 + sense_noise_af^2)
 print cin_pf gain_mv_per_ff reset_noise_af sense_noise_af input_noise_af
+echo "note: input_noise_af is an estimate from .noise, without the double sampling or the correlation of the two samples"
 .endc
 .end

@@ -81,10 +81,12 @@ foreach mode 1 0
   reset
 
   * optran 0 0 0 skips the DC solution, which has no answer in sense; every
-  * analysis below repeats the 3.5 us transient for its own operating point
+  * analysis below repeats the 3.5 us transient for its own operating point.
+  * The supplies ramp over its first 1 us: from a full-supply step at zero time
+  * the transient stopped at ss with 1.32 V and -40 C.
   if $mode = 1
     set label = sense
-    optran 0 0 0 5n 3.5u 0
+    optran 0 0 0 5n 3.5u 1u
   else
     set label = reset
     optran 1 1 1 5n 3.5u 0

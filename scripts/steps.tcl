@@ -2,7 +2,7 @@
 # Step measurement on ngspice wrdata output (wr_singlescale, wr_vecnames)
 
 namespace eval steps {
-    variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | span FILE_HIGH FILE_LOW"
+    variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | retrim FILE | span FILE_HIGH FILE_LOW FILE_MID"
 
     # Seconds before the strobe, the hold's opening and PHX at which a level is read, and the
     # test capacitor in fF
@@ -287,6 +287,54 @@ proc steps::mode_steps {path} {
     return $lines
 }
 
+# SCK edges from the first rise of COLUMN up to the DONE that follows it: {t_from edges t_done count}
+proc steps::search {wave column} {
+    set path [dict get $wave path]
+    set starts [edges $wave $column rise]
+    if {[llength $starts] == 0} {
+        fail "$path: [string toupper $column] never rises"
+    }
+    set t_from [lindex $starts 0]
+    set clock_edges {}
+    foreach t [edges $wave sck rise] {
+        if {$t > $t_from} {
+            lappend clock_edges $t
+        }
+    }
+    set t_done {}
+    foreach t [edges $wave done rise] {
+        if {$t > $t_from} {
+            set t_done $t
+            break
+        }
+    }
+    if {$t_done eq ""} {
+        fail "$path: DONE never rises after [string toupper $column]"
+    }
+    if {[llength $clock_edges] < 9} {
+        fail "$path: fewer than 9 SCK edges after [string toupper $column]"
+    }
+    set count 0
+    foreach t $clock_edges {
+        if {$t < $t_done} {
+            incr count
+        }
+    }
+    return [list $t_from $clock_edges $t_done $count]
+}
+
+# Residual in fF from the cycle after DONE
+# Cycle A must open after DONE too, otherwise it is the last decision and not the final code.
+proc steps::residual {wave t_done} {
+    set cycles [cycles $wave]
+    set index [test_index $wave $cycles]
+    if {[lindex $cycles $index 0] <= $t_done || [lindex $cycles [expr {$index - 1}] 0] <= $t_done} {
+        fail "[dict get $wave path]: the test cycle or the cycle before it opens before DONE"
+    }
+    set gain [gain $wave $cycles $index]
+    return [list [expr {[lindex $cycles [expr {$index - 1}] 2] / $gain}] $gain $cycles]
+}
+
 proc steps::mode_cal {path mismatch} {
     variable settle_window
     variable strobe_lead
@@ -296,46 +344,9 @@ proc steps::mode_cal {path mismatch} {
     set wave [read_wave $path {time out phr phx stb test sck rstn done in vcm}]
 
     # Release, clock edges and DONE
-    set releases [edges $wave rstn rise]
-    if {[llength $releases] == 0} {
-        fail "$path: RST_N never rises"
-    }
-    set t_release [lindex $releases 0]
-    set clock_edges {}
-    foreach t [edges $wave sck rise] {
-        if {$t > $t_release} {
-            lappend clock_edges $t
-        }
-    }
-    set t_done {}
-    foreach t [edges $wave done rise] {
-        if {$t > $t_release} {
-            set t_done $t
-            break
-        }
-    }
-    if {$t_done eq ""} {
-        fail "$path: DONE never rises after the release"
-    }
-    if {[llength $clock_edges] < 9} {
-        fail "$path: fewer than 9 SCK edges after the release"
-    }
-    set cycle_count 0
-    foreach t $clock_edges {
-        if {$t < $t_done} {
-            incr cycle_count
-        }
-    }
+    lassign [search $wave rstn] t_release clock_edges t_done cycle_count
 
-    # Residual from the cycle after DONE
-    # Cycle A must open after DONE too, otherwise it is the last decision and not the final code.
-    set cycles [cycles $wave]
-    set index [test_index $wave $cycles]
-    if {[lindex $cycles $index 0] <= $t_done || [lindex $cycles [expr {$index - 1}] 0] <= $t_done} {
-        fail "$path: the test cycle or the cycle before it opens before DONE"
-    }
-    set gain [gain $wave $cycles $index]
-    set residual [expr {[lindex $cycles [expr {$index - 1}] 2] / $gain}]
+    lassign [residual $wave $t_done] residual gain cycles
 
     # Offset before trim, from the cycle that SIGN is read from
     set t_sign_edge [lindex $clock_edges 2]
@@ -404,6 +415,14 @@ proc steps::mode_cal {path mismatch} {
     return $lines
 }
 
+# Search rerun by START: SCK edges from START's rise to the DONE after it, and that search's residual
+proc steps::mode_retrim {path} {
+    set wave [read_wave $path {time out phr phx stb test sck start done}]
+    lassign [search $wave start] t_start clock_edges t_done cycle_count
+    set residual [lindex [residual $wave $t_done] 0]
+    return [list [figure cycles $cycle_count] [figure residual_ff $residual]]
+}
+
 # Lowest OUT while PHX is high in the two measured cycles, from cycle A's opening to the test
 # cycle's strobe. Earlier cycles (supply ramp, first resets) are not judged.
 proc steps::out_min_phx {wave} {
@@ -424,15 +443,19 @@ proc steps::out_min_phx {wave} {
     return $lowest
 }
 
-proc steps::mode_span {path_high path_low} {
+# Each end is taken from midscale: the midscale run's net step is the channel's own offset,
+# which would otherwise add to one end and take from the other.
+proc steps::mode_span {path_high path_low path_mid} {
     variable span_mismatch_ff
     variable span_codes
     set needed {time out phr stb test phx}
     set wave_high [read_wave $path_high $needed]
     set wave_low [read_wave $path_low $needed]
-    set span_high [expr {$span_mismatch_ff + [net_ff $wave_high]}]
-    set span_low [expr {$span_mismatch_ff - [net_ff $wave_low]}]
-    set out_min [expr {min([out_min_phx $wave_high], [out_min_phx $wave_low])}]
+    set wave_mid [read_wave $path_mid $needed]
+    set offset [net_ff $wave_mid]
+    set span_high [expr {$span_mismatch_ff + [net_ff $wave_high] - $offset}]
+    set span_low [expr {$span_mismatch_ff - [net_ff $wave_low] + $offset}]
+    set out_min [expr {min([out_min_phx $wave_high], [out_min_phx $wave_low], [out_min_phx $wave_mid])}]
     return [list \
         [figure span_ff $span_high] \
         [figure span_ff $span_low] \
@@ -447,7 +470,8 @@ proc steps::main {arguments} {
     switch -- $mode {
         steps { set count 1 }
         cal   { set count 2 }
-        span  { set count 2 }
+        retrim { set count 1 }
+        span  { set count 3 }
         default { fail $usage }
     }
     if {[llength $operands] != $count} {

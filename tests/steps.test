@@ -131,7 +131,7 @@ test input-6 {empty file fails} -setup {
 } -result {1 0 1}
 
 test input-7 {span mode needs phx} -body {
-    failure span [case ramp.txt] [case ramp.txt]
+    failure span [case ramp.txt] [case ramp.txt] [case ramp.txt]
 } -result {1 0 1}
 
 test input-8 {unknown mode fails} -body {
@@ -191,26 +191,57 @@ test cal-11 {a ramp file lacks the calibration columns} -body {
     failure cal [case ramp.txt] 0
 } -result {1 0 1}
 
+# Retrim
+# START rises at 6.2 us, between SCK edges 5 and 6; DONE falls at 6.6 us and rises again 5 ns after
+# edge 19, so 15 edges count, and the residual is the calibration case's 0.16 fF. The first DONE, at
+# 5.535 us, comes before START and must not end the count.
+test retrim-1 {edges from START to the DONE after it} -match near -body {
+    figures retrim [generated retrim.txt]
+} -result {cycles 15 residual_ff 0.16}
+
+test retrim-2 {DONE that stays high from the first search fails} -body {
+    failure retrim [generated retrim_done_stays.txt]
+} -result {1 0 1}
+
+test retrim-3 {no START fails} -body {
+    failure retrim [generated retrim_no_start.txt]
+} -result {1 0 1}
+
+test retrim-4 {a calibration file without START fails} -body {
+    failure retrim [generated cal_a.txt]
+} -result {1 0 1}
+
 # Span
-# High end: A -40 mV, test -90 mV, so +8 fF and 72 fF. Low end: A +24 mV, test -16 mV, so -6 fF
-# and 70 fF. Cycle 1 dips to 0.12 V in one file, which is before cycle A and must not count, so the
-# lowest OUT is the high file's test cycle, 0.23 V. The second pair moves the low end's test step
-# to -126 mV (-1.6 fF, 65.6 fF), whose 0.194 V is then the lowest.
+# High end: A -40 mV, test -90 mV, so +8 fF and 72 fF before the offset. Low end: A +24 mV, test
+# -16 mV, so -6 fF and 70 fF. Midscale: A -5 mV, test -55 mV, so the channel's own offset is +1 fF,
+# which comes off the high end and goes onto the low end: 71 and 71. Cycle 1 dips to 0.12 V in one
+# file, which is before cycle A and must not count, so the lowest OUT is the high file's test cycle,
+# 0.23 V. The second set moves the low end's test step to -126 mV (-1.6 fF, 66.6 fF), whose 0.194 V
+# is then the lowest. The third takes a midscale file whose test step of -140 mV is the lowest and
+# whose offset is 5/13.5 fF; OUT rests at 0.32 V, so that step reaches 0.18 V.
 test span-1 {span figures, lowest OUT in the high file} -match near -body {
-    figures span [generated span_high_a.txt] [generated span_low_a.txt]
-} -result {span_ff 72 span_ff 70 step_ff 0.13880743 out_min_v 0.23}
+    figures span [generated span_high_a.txt] [generated span_low_a.txt] [generated span_mid_a.txt]
+} -result {span_ff 71 span_ff 71 step_ff 0.13880743 out_min_v 0.23}
 
 test span-2 {span figures, lowest OUT in the low file} -match near -body {
-    figures span [generated span_high_b.txt] [generated span_low_b.txt]
-} -result {span_ff 72 span_ff 65.6 step_ff 0.13450635 out_min_v 0.194}
+    figures span [generated span_high_b.txt] [generated span_low_b.txt] [generated span_mid_a.txt]
+} -result {span_ff 71 span_ff 66.6 step_ff 0.13450635 out_min_v 0.194}
 
-test span-3 {inverted polarity fails} -body {
-    lassign [run span [generated span_high_inverted.txt] [generated span_low_a.txt]] status out err
+test span-3 {span figures, lowest OUT in the midscale file} -match near -body {
+    figures span [generated span_high_a.txt] [generated span_low_a.txt] [generated span_mid_low.txt]
+} -result {span_ff 71.62963 span_ff 70.37037 step_ff 0.13880743 out_min_v 0.18}
+
+test span-4 {inverted polarity fails} -body {
+    lassign [run span [generated span_high_inverted.txt] [generated span_low_a.txt] [generated span_mid_a.txt]] status out err
     list $status [string length $out] [string match "steps.tcl:*wrong polarity*" $err]
 } -result {1 0 1}
 
-test span-4 {one missing file fails the pair} -body {
-    failure span [generated span_high_a.txt] [file join [temporaryDirectory] no_such_file.txt]
+test span-5 {one missing file fails the set} -body {
+    failure span [generated span_high_a.txt] [generated span_low_a.txt] [file join [temporaryDirectory] no_such_file.txt]
+} -result {1 0 1}
+
+test span-6 {two files are not enough} -body {
+    failure span [generated span_high_a.txt] [generated span_low_a.txt]
 } -result {1 0 1}
 
 # cleanupTests reports but leaves the exit status alone

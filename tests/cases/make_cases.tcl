@@ -179,12 +179,13 @@ proc cases::write {path stop columns} {
 
 # Calibration run: release at 2.25 us, so SCK edge n is at (n+1) us + 530 ns, DONE 5 ns after
 # edge 19, the cycle after DONE is cycle 21 and the test cycle is cycle 22. Options override
-# the defaults below.
+# the defaults below. A rerun takes START and DONE's windows: DONE high from 5.535 us, low from
+# 6.6 us after START's rise at 6.2 us, and high again from 20.535 us, 15 SCK edges after START.
 proc cases::cal {path args} {
     variable period
     set options [dict merge {
         cycles 25 polarity 1.0 release 2.25e-6 done 20.535e-6 test {21.7e-6 23.2e-6}
-        settle {} drift {} step_a -0.8e-3 step_b -50.8e-3
+        settle {} drift {} step_a -0.8e-3 step_b -50.8e-3 start {} done_windows {}
     } $args]
     set cycles [dict get $options cycles]
     set polarity [dict get $options polarity]
@@ -204,6 +205,7 @@ proc cases::cal {path args} {
 
     set release [dict get $options release]
     set done [dict get $options done]
+    set start [dict get $options start]
     set stop [expr {$cycles * $period}]
     set columns [dict create \
         out [out_wave $steps] \
@@ -214,8 +216,12 @@ proc cases::cal {path args} {
         sck [periodic $cycles 530e-9 1030e-9] \
         rstn [expr {$release eq "" ? {-1.0 0.0} : [logic [list [list $release 1.0]]]}] \
         done [expr {$done eq "" ? {-1.0 0.0} : [logic [list [list $done 1.0]]]}] \
+        start [expr {$start eq "" ? {-1.0 0.0} : [logic [list [list $start 1.0]]]}] \
         in [in_wave $cycles [dict get $options settle]] \
         vcm [vcm_wave $cycles [dict get $options drift]]]
+    if {[dict get $options done_windows] ne ""} {
+        dict set columns done [logic [dict get $options done_windows]]
+    }
     write $path $stop $columns
 }
 
@@ -265,12 +271,19 @@ proc cases::write_all {folder} {
     cal [file join $folder cal_test_first.txt] test {-1e-6 0.3e-6}
     cal [file join $folder cal_zero_gain.txt] step_b -0.8e-3
 
-    # Span: the lowest OUT in the high file, then in the low file
+    # Search rerun by START
+    cal [file join $folder retrim.txt] start 6.2e-6 done_windows {{5.535e-6 6.6e-6} {20.535e-6 1.0}}
+    cal [file join $folder retrim_done_stays.txt] start 6.2e-6 done_windows {{5.535e-6 1.0}}
+    cal [file join $folder retrim_no_start.txt] done_windows {{5.535e-6 6.6e-6} {20.535e-6 1.0}}
+
+    # Span: the lowest OUT in the high file, then in the low file, then in the midscale file
     span [file join $folder span_high_a.txt] -40e-3 -90e-3 -200e-3
     span [file join $folder span_low_a.txt] 24e-3 -16e-3 -100e-3
     span [file join $folder span_high_b.txt] -40e-3 -90e-3 -100e-3
     span [file join $folder span_low_b.txt] 24e-3 -126e-3 -200e-3
     span [file join $folder span_high_inverted.txt] -40e-3 -90e-3 -200e-3 -1.0
+    span [file join $folder span_mid_a.txt] -5e-3 -55e-3 -100e-3
+    span [file join $folder span_mid_low.txt] -5e-3 -140e-3 -100e-3
 
     # The first cycle has no STB fall ahead of it inside the file, so it is not read
     spiked [file join $folder spiked.txt] {9e-3 -5e-3 7e-3 -3e-3 2e-3}
