@@ -46,7 +46,7 @@ test-scripts:
 # passes when the transient completed and the step script found DONE and a residual.
 cal: $(COSIM_LIB) layout
 	mkdir -p $(BUILD)
-	cd $(ROOT) && { $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=0.6 --out build/cal || true; } | tee $(BUILD)/cal.log
+	cd $(ROOT) && { $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=0.6 --samples 0 --out build/cal || true; } | tee $(BUILD)/cal.log
 	@grep -q 'cycles=[0-9]' $(BUILD)/cal.log && grep -q 'residual_ff=' $(BUILD)/cal.log \
 	  || { echo "cal: the channel did not calibrate (no DONE or no residual, see build/cal)" >&2; exit 1; }
 
@@ -58,7 +58,7 @@ JOBS ?= 6
 cal-sweep: $(COSIM_LIB) layout
 	rm -rf $(BUILD)/cal-sweep $(BUILD)/cal-sweep.log
 	cd $(ROOT) && { $(SIGNOFF) sim signoff/wicaptrim.toml cal --corner tt --at mismatch_pf=$(SWEEP_PF) \
-	  -j $(JOBS) --out build/cal-sweep || true; } 2>&1 | tee $(BUILD)/cal-sweep.log
+	  --samples 0 -j $(JOBS) --out build/cal-sweep || true; } 2>&1 | tee $(BUILD)/cal-sweep.log
 	cp $(BUILD)/cal-sweep.log $(BUILD)/cal-sweep/sim.log
 	cd $(ROOT) && $(TCLSH) scripts/records.tcl doc/records/cal_sweep.md "Cal sweep at typical" \
 	  "make cal-sweep" tt=build/cal-sweep
@@ -70,9 +70,9 @@ cal-sweep: $(COSIM_LIB) layout
 cases: $(COSIM_LIB) layout
 	rm -rf $(BUILD)/cases
 	mkdir -p $(BUILD)/cases
-	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml retrim --corner tt --out build/cases/retrim || true; } \
+	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml retrim --corner tt --samples 0 --out build/cases/retrim || true; } \
 	  > $(BUILD)/cases/retrim.log 2>&1 & \
-	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml cal --corner tt --at mismatch_pf=0.001 --out build/cases/one_ff || true; } \
+	cd $(ROOT) && { $(SIGNOFF) sim sweeps/cases.toml cal --corner tt --at mismatch_pf=0.001 --samples 0 --out build/cases/one_ff || true; } \
 	  > $(BUILD)/cases/one_ff.log 2>&1; wait
 	cp $(BUILD)/cases/retrim.log $(BUILD)/cases/retrim/sim.log
 	cp $(BUILD)/cases/one_ff.log $(BUILD)/cases/one_ff/sim.log
@@ -103,24 +103,30 @@ crossings: $(COSIM_LIB) layout
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
-	mkdir -p $(BUILD)/layout && rm -f $(BUILD)/layout/comparator.gds
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: $(ROOT)/layout/comparator.tcl
+	mkdir -p $(BUILD)/layout && rm -f $@
 	cd $(ROOT) && LAYOUT_DIR=$(BUILD)/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
 	  < /dev/null > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
-	@test -s $(BUILD)/layout/comparator.gds || { cat $(BUILD)/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout.log; echo "layout: no GDS written" >&2; exit 1; }
 
 # Everything CI runs: the tests, then sign-off on every configuration
 test: test-scripts cosim-test signoff
 
-# The configurations run side by side, each log printed when all are done, so that the short
-# comparator samples fill the cores while the channel's long runs finish.
+# The configurations run side by side, each log printed when all are done. The comparator's short
+# samples get two cores, so they trickle through while the channel's long runs take the rest and
+# still fill the cores that the channel's last runs leave idle.
+CORES ?= $(shell nproc)
+
 signoff: $(COSIM_LIB) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	mkdir -p $(BUILD)/logs
 	cd $(ROOT) && status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $${config#$(ROOT)/} > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	  case $$name in comparator) jobs=2 ;; *) jobs=$(CORES) ;; esac; \
+	  ( $(SIGNOFF) run -j $$jobs $${config#$(ROOT)/} > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
 	done; wait; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \

@@ -17,6 +17,10 @@ rclk clks CLK 50
 * the cal bench's time-step guard: a span run stopped 0.6 ns into a clock fall at ff with slow passives
 .include step_guard.spice
 
+* the same 1 ns breakpoints through the supply ramp, where a run with Coff at half size stopped
+vramp tramp 0 pulse(0 1m 0 1n 1n 0 2n 500)
+rramp tramp 0 1k
+
 * codes held: coarse off, fine at one end
 vzero zero 0 0
 vmsb msbsrc 0 {msb*vdd}
