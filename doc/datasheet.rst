@@ -16,11 +16,12 @@ Functions
 - Coarse array: six binary-weighted groups of 50 fF units (1 to 32), steered by SIGN to either phase of the
   excitation. The excitation rails VEXH and VEXL sit at 5/6 and 1/6 of VDD, so the trim scales with
   the supply.
-- Fine trim: R-2R ladder of rppd (unit 200 kOhm) whose output moves a 240 fF MIM capacitor on IN by the
-  code's share of the 0.4 VDD swing.
+- Fine trim: R-2R ladder of rppd (unit 50 kOhm, 2 um by 384 um, for 10-bit matching) whose output moves a
+  240 fF MIM capacitor on IN by the code's share of the 0.4 VDD swing. It draws about 23 uA in sense and
+  15 uA in reset at tt.
 - Comparator: a hold capacitor keeps OUT's reset level, a resistively loaded preamp with a
   common-centroid PMOS pair drives a PMOS-input StrongARM, and a NOR latch keeps the decision until the
-  next strobe.
+  next strobe. It is drawn (3,684 um2) and simulated from its extraction in every channel bench.
 - Phases: kit delay cells make PHR, PHX, STB and SCK from CLK.
 - SAR logic (SystemVerilog): sign, six coarse decisions and ten fine decisions, with DONE and SAT.
 
@@ -146,11 +147,32 @@ A rising START reruns steps 2 to 5 without a reset; DONE then rises at the 20th 
 when START changes within a flop's setup window. START must stay high for at least one clock cycle. RST_N
 must stay low for at least one clock cycle.
 
+Comparator layout
+-----------------
+
+.. figure:: comparator_layout.png
+   :width: 40 %
+
+   The comparator's layout, drawn by ``layout/comparator_png.py`` from the GDS that ``make layout`` writes.
+
+The comparator is drawn by ``layout/comparator.tcl`` in Magic from the kit's device generators and
+standard-cell layouts, 37.3 um by 98.9 um (3,684 um2). The preamp's input pair sits in one row in its own
+well on the common source, as dummy, A, B, B, A, dummy, where A is the two halves on OUT and B the two on the
+hold capacitor, so both centroids fall on the row's centre line. The StrongARM (input pair, tail,
+cross-coupled pairs and reset switches) is mirrored about the same line, and the two 96 um rppd loads run
+side by side along the right edge. The clock track of the StrongARM runs between the latch outputs at
+equal length, and a VSS track separates the INP and hold lanes, because each of those wires alone put
+several millivolts of offset on the first layout. The extracted netlist carries 171 fF of wiring
+capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparator.toml``).
+
 Measured figures
 ----------------
 
-The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23, on the schematic
-(no block is drawn yet and the model is not built). Misses are listed with the rest.
+The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Pending: fine
+ladder matching met; decision noise and the IN settling crossing listed"). Every channel bench simulates
+the comparator extracted from its layout and the other blocks from their schematics; the comparator's own
+row comes from its extraction alone. The real-number model is not built yet, so no figure comes from it.
+Misses are listed with the rest.
 
 .. list-table::
    :header-rows: 1
@@ -162,60 +184,89 @@ The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-1
      - Corners
    * - Residual input-referred offset after trim
      - within ±1 fF
-     - -0.277 to -0.054 fF
+     - -0.303 to -0.021 fF
      - tt, ss_cold, ff_hot
+   * - Residual with device mismatch in every block, 3 samples, +0.6 pF
+     - within ±1 fF (own row)
+     - -0.343 to -0.193 fF
+     - tt
    * - Clock cycles from release to DONE
      - 20 or fewer
      - 19
      - all
    * - Supply current during calibration
      - 300 uA or less
-     - 142.5 to 144.2 uA
+     - 156.0 to 157.9 uA
      - tt
    * - Offset before trim, 0 pF
      - reported
-     - 0.79 to 1.10 fF
+     - 0.96 to 1.20 fF
      - all
-   * - Fine-trim span, each end
+   * - Fine-trim span, each end from midscale
      - 60 fF or more
-     - 64.1 to 80.1 fF
+     - 64.8 to 79.1 fF
      - all
    * - Mean fine step
      - 0.3 fF or less
      - 0.127 to 0.155 fF
      - all
-   * - Comparator offset sigma, 30 samples
+   * - Comparator offset sigma, 30 samples, extracted layout
      - 2 mV or less (1 mV stretch)
-     - 1.49 to 1.55 mV
+     - 0.98 (tt) and 0.76 mV (ss_cold)
      - tt, ss_cold
    * - Phase margin, sense and reset
      - 60 degrees or more
-     - 106.9 to 115.8 degrees
+     - 106.2 to 116.2 degrees
      - all
-   * - Input-referred noise, estimate from .noise
-     - reported
-     - 0.85 to 0.90 fF rms
+   * - Input-referred noise of one decision, estimate from .noise
+     - reported (330 aF stretch, own row)
+     - 861 to 908 aF rms (stretch missed)
      - all
-   * - Fine ladder DNL with mismatch, 30 samples
-     - 1 LSB or less (own row)
-     - 1.94 LSB (miss)
-     - tt
+   * - IN settling before the hold opens
+     - 12 uV or less (own row)
+     - 0.53 to 2.48 uV
+     - all
+   * - Fine ladder DNL, no mismatch and 30 samples
+     - 1 LSB or less (own rows)
+     - 0.005 to 0.030 LSB, and 0.62 LSB with mismatch
+     - all, and tt
    * - Held VCM change across PHX
      - 10 uV or less (own row)
-     - up to 72 uV at ff_hot (miss)
+     - 5.4 to 72.4 uV, 72.4 uV at ff_hot (miss)
      - all
    * - Lowest OUT in PHX, span bench
      - 0.25 V or more (own row)
-     - 0.026 V at ss_cold (miss)
+     - 0.027 V at ss_cold (miss)
      - all
+   * - Comparator area and wiring
+     - none
+     - 3,684 um2, 171 fF
+     - layout
+
+Outside CI, ``make cal-sweep``, ``make cases`` and ``make crossings`` record the calibration over the
+mismatch range, a search rerun by START, a 1 fF mismatch, and the blocks at the crossings of the supply,
+temperature and process ranges (doc/records).
+
+Residual spread (estimate)
+--------------------------
+
+The transient runs are noiseless, so the residual figures above show where the search lands, not how far
+one calibration scatters from the next. Two terms set that scatter. The loop nulls OUT's step to the
+comparator's offset, whose sigma of 0.98 mV at tt and 0.76 mV at ss_cold is about 0.2 fF at the input
+(5 mV per fF at tt, 4 mV per fF at ss_cold). The decision noise is estimated at 0.86 to 0.91 fF rms from
+.noise, and a SAR's final code moves by about one sigma of it. Together they give about 0.9 fF rms, so the
+±1 fF residual limit sits near one sigma of the scatter. This is an estimate: the .noise figure keeps the
+flicker noise that the hold's double sampling removes and leaves out the correlation between the two
+samples, so it errs high, but the scatter is the largest known risk of the design.
 
 Known limitations
 -----------------
 
-- ngspice can stop a calibration run with "timestep too small" when a Newton iterate runs away across a
-  switching cascade. The cal bench keeps its time steps short after each clock edge, and every run of the
-  last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The noise estimate, about 0.9 fF rms per decision, is close to the residual limit. The transient runs
-  are noiseless and cannot show how far the final codes scatter from one calibration to the next.
-- A calibration run takes about 5 minutes of CPU, at or just over its budget.
-- The comparator is not drawn yet, so no figure comes from an extracted layout.
+- ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
+  cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
+  run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
+- The decision noise, about 0.9 fF rms per decision (estimate), is close to the residual limit.
+- A calibration run takes 5.5 to 5.7 minutes of CPU alone, over its 5 minute budget, and CI takes more
+  than the 30 minutes that it aims at.
+- Only the comparator is drawn; the other blocks are simulated from their schematics with estimated
+  wire loads.

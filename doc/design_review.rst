@@ -200,3 +200,157 @@ alone, who worked it by hand.
      - None yet. Tightening reltol multiplies the cal run's CPU time, which is already near its 5 minute
        budget.
      - Row ``in_settle`` stands as written; its figures below 12 uV are within the solver's band.
+
+Review of a later hold for the decision noise
+---------------------------------------------
+
+The noise bench estimates 0.85 to 0.90 fF rms per decision, and 0.73 to 0.82 fF of it is the noise that
+the reset's opening freezes on IN, which the hold sample does not contain because the hold opens at the
+clock's rise. A change was proposed that keeps the hold tracking until td after the reset opens (a NAND2
+of the first two delay taps in the phases block, driving the hold switch in place of the AND2 of PHR and
+STB), so that both samples would carry the frozen noise and it would cancel. The change was given to a
+fresh reviewer with the specification and the changed plan. The reviewer built the change in a copy of
+the channel and ran eleven transients at the three corners (schematic, fixed codes, no mismatch), and
+found that it does not hold. It was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A step on the held VCM at the reset's opening, which stands for the frozen noise, reaches OUT with
+       a time constant of about 60 ns in sense, but the hold would open only 5.7 ns (ff_hot) to 16 ns
+       (ss_cold) after the reset. 77 to 87 % of the frozen noise stays in the decision, so the reset
+       part would fall only to about 0.56 to 0.71 fF.
+     - Blocks the change
+     - The change is dropped. Opening the hold 150 ns after the reset would cost a third of the sense
+       window and many more delay cells, and would still leave about 0.57 fF, because the sense part
+       (about 0.4 fF in each of the two samples) sets that floor.
+     - Stretch row ``decision_noise`` (noise, at most 330 aF, every corner) is printed and gates
+       nothing; it reads 875 to 925 aF.
+   * - The proposed estimate (sense part twice plus the hold's kT/C, about 0.57 fF) would have dropped
+       the term that finding 1 shows still stands.
+     - Must be handled
+     - The change is dropped, so the estimate keeps both parts. The noise bench now says what it leaves
+       out: the double sampling's removal of flicker noise, the correlation of the two samples and
+       the hold's own kT/C (about 30 aF).
+     - noise at every corner (``input_noise``, ``decision_noise``).
+   * - With the later hold, OUT has not settled from the reset's kick when the hold opens: 1.7 to
+       3.0 mV of OUT's step with PHX held off, which the loop would trim into the codes and which
+       changes by 1.2 mV between corners.
+     - Must be handled
+     - Not needed once the change is dropped. The hold opens at the clock's rise as before.
+     - cal at every corner (rows ``residual``, ``in_settle``).
+   * - IN's error at the reset's opening would still stay 77 to 87 % in the decision, so in_settle keeps
+       its meaning.
+     - Must be handled
+     - The row is kept unchanged.
+     - Row ``in_settle``.
+   * - The hold's own kick (4 to 9 mV on OUT, 10 to 15 ns to recover) would overlap PHX's start at
+       ff_hot, and OUT's sense level would sit 2.6 to 8.7 mV lower, which cuts the headroom at ss_cold.
+     - Minor
+     - Not needed once the change is dropped.
+     - Row ``span_out_min``.
+   * - One NAND2 and one buffer in place of the AND2 add two transistors, about 1 to 3 s on a cal run.
+     - Minor
+     - None.
+     - README's CPU table.
+
+Review of the wider ladder units
+--------------------------------
+
+The first ladder's 0.5 um rppd units matched too poorly for ten bits: 1.94 LSB of DNL at a major transition
+in 30 mismatch samples (weights at tt, schematic). Three ways were tried in a copy of the channel (design
+failures, "Fine ladder DNL in mismatch samples"), and the one kept makes every unit 2 um wide at the same
+length, so a unit is 50 kOhm, with leg drivers four times wider. That departs from the plan's unit of 200
+kOhm or more and its 10 uA for the fine block, so it went to a fresh reviewer with the specification and the
+changed plan. The reviewer ran the weights operating point at the three corners and four more supply and
+temperature cases, 30 mismatch samples at two of them, transients of the fine block alone at three corners,
+and the cal bench at tt and ss_cold (schematic), and estimated noise and area by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The leg drivers measure 52 and 64 Ohm at tt and 42 to 91 Ohm over the cases run, not 40 Ohm, so
+       series units 0.15 um longer carry too little of that and the MSB's DNL reaches -0.169 LSB at ss,
+       1.08 V and 85 C with low resistor values (-0.817 LSB with mismatch).
+     - Minor
+     - The series units are 0.25 um longer. Nominal DNL is then 0.005 to 0.030 LSB at the three corners
+       and the ss, 85 C, 1.08 V crossing, and 0.62 LSB worst of 30 samples at tt (weights, schematic).
+     - Rows ``fine_dnl`` and ``fine_dnl_mismatch``; weights at the crossings (``make crossings``).
+   * - The fine block draws 23 uA in sense and 15 uA in reset at tt (29 uA at ff_hot), against the plan's
+       10 uA, and the channel 156 uA during calibration against 143 uA. Peak supply current at PHX's rise
+       is 13.4 mA at ff_hot.
+     - Minor
+     - The datasheet carries the new budget. The 300 uA limit is met.
+     - Row ``idd_cal``.
+   * - A layout that folds the units must keep exactly twice the contact ends in a leg as in a series unit,
+       since each end contact of a 2 um unit is about 17.5 Ohm with its own temperature coefficient.
+     - Minor
+     - A rule for the ladder's layout, which is not drawn yet.
+     - DNL on the extracted ladder once it is drawn.
+   * - The resistor bodies take about 26,000 um2, about 30,000 um2 with spacing and dummies, against about
+       9,400 um2 before.
+     - Minor
+     - Recorded in the datasheet. The specification has no area row.
+     - None.
+
+The reviewer found no fault in the selection cells' edges (1.3 ns at most at ss_cold against a td of 5.4
+to 15 ns), in the charge that a code change puts on IN, in the ladder's settling (0.1 LSB within 150 ns of
+PHX at ss_cold, against 311 ns before) or in its noise (about 13 aF rms).
+
+Review of the first whole channel
+---------------------------------
+
+These cases were read from the netlists and waveforms of a clean-clone sign-off run of the first whole
+channel and from runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The same three cal runs stopped in every full run (tt at +1.5 pF, ss_cold and ff_hot at 0 pF), so
+       their rows were not measured.
+     - Blocks the cal rows
+     - Cause found and fixed with a time-step guard (design failures, "Cal runs stopped on a NaN Newton
+       iterate"), now shared by the cal, retrim and span benches.
+     - Every cal run of ``signoff run``; ``make cal-sweep`` (doc/records/cal_sweep.md).
+   * - The decision noise estimate, 0.85 to 0.90 fF rms, is close to the residual limit, and most of it is
+       the reset's frozen noise, which the hold does not take.
+     - Degrades the residual
+     - A later hold was reviewed and dropped (above). The estimate now says what it leaves out.
+     - Stretch row ``decision_noise``, every corner, printed.
+   * - The loop trims OUT's step to the comparator's offset, so its sigma lands in the residual, while the
+       locked residual rows run with no mismatch.
+     - Must be handled
+     - A row with mismatch in every block. The datasheet gives the residual's spread from the comparator's
+       sigma and the decision noise, as an estimate.
+     - Row ``residual_mismatch`` (cal, tt, +0.6 pF, three samples, extracted comparator).
+   * - IN does not settle to 12 uV at ss, 85 C and 1.08 V with slow passives.
+     - Degrades margin
+     - Read cycle by cycle: only the reset after the SIGN decision misses (38 uV), the fine decisions read
+       1.0 to 1.6 uV and the residual +0.05 fF. Listed with its figure.
+     - ``make crossings`` (doc/records/crossings.md); pending row ``crossing_in_settle``.
+   * - The cal deck kept every node (370 to 830 MB a run), and CI grew past 30 minutes.
+     - Degrades CI
+     - The deck saves only what it measures; the comparator's bisection takes 8 transients instead of
+       12; span takes two cycles less; the two configurations run side by side; the START rerun and the
+       1 fF case moved to ``make cases``. README keeps a table of CPU time per bench.
+     - ``.ci/run`` time in README.
+   * - ``make cal`` failed for a new user after a good run, because ``signoff sim`` exits non-zero on any
+       missed row.
+     - Must be handled
+     - The target judges the run itself: DONE and a residual found.
+     - ``make cal`` on a clean clone, its exit status in README.

@@ -52,6 +52,16 @@ rise and couples onto VCM through the gate. An 8 pF capacitor, with the string h
 tried and gave 13.1 uV at -1.5 pF (cal at tt, schematic), so the coupling is not the main cause. The change
 was taken back and the row stays open.
 
+At ff_hot the change is larger, 63 to 72 uV. Read from the waveform, VCM dips by about 2.4 mV as PHX
+rises, comes back within 40 ns to about 0.2 mV above its level before PHX, and then creeps by about 75 uV
+per us until the strobe. Two more attempts at ff_hot and +0.6 pF (cal with the extracted comparator,
+2026-12-23), against 65.6 uV there in the sign-off run:
+
+- The VCM capacitor doubled to 8 pF (73 um square): 33.9 uV. The change halves, so at ff_hot it is charge
+  coupled onto the node, but 10 uV would need about 26 pF. Not kept.
+- The VCM switch and its dummy at L 1 um instead of 0.5 um, for less leakage: 107 uV, worse, since the
+  larger switch couples more. Not kept.
+
 No sense-mode operating point for stab
 --------------------------------------
 In sense, IN, the held VCM and the comparator's hold node have no DC path. gmin and source stepping failed,
@@ -172,3 +182,97 @@ clock edge. Three ways to cut it were tried on that run.
 
 The time-step guard then added about 15 %, so a run takes 5.0 minutes alone at tt and 5.5 minutes at
 ss_cold (signoff sim, 2026-12-23), at or just over the 5 minute budget. It stays listed as open.
+
+Stab operating point at slow, cold and high supply
+--------------------------------------------------
+Run at the crossing of ss devices, 1.32 V and -40 C (``make crossings``, schematic), the stab bench lost
+both modes: its sense-mode operating point is the end of a transient from power-up (``optran``), and that
+transient stopped at once with "timestep too small", because every supply stepped to full value at zero
+time. Fix: ``optran`` ramps the supplies over its first 1 us, in the stab and noise benches alike. The
+phase margin there is then 113.8 degrees, and the three sign-off corners read as before (107.0 to 116.7
+degrees).
+
+Span run stopped at a clock fall
+--------------------------------
+At ff devices with slow passives (1.32 V, 85 C) the span bench stopped 0.6 ns into a clock fall at
+7.0006 us, the same Newton runaway across the strobe cascade that stopped the cal runs. The span bench
+had no time-step guard. Fix: the guard moved into its own include, which the cal, retrim and span benches
+share, since all three put their clock edges on whole and half microseconds. The span runs at the five
+crossings and the three sign-off corners then completed (schematic, 2026-12-23).
+
+IN settling at slow, hot and low supply
+---------------------------------------
+At ss devices, 85 C and 1.08 V with slow passives (``make crossings``, cal at +0.6 pF, schematic), IN
+moved 38 uV against the held VCM in the last 20 ns of one reset, against 12 uV. Read cycle by cycle, the
+worst reset is the one after the SIGN decision, where the coarse code first changes: IN starts that reset
+about 4 mV further out and settles with a time constant of about 50 ns (against about 23 ns at tt), so it
+has not finished within the 430 ns that remain. In the fine decisions IN moves 1.0 to 1.6 uV. The residual
+there is +0.05 fF. Not mended, and listed with its figure, since the fix (more amplifier current in reset)
+moves every bench of the channel.
+
+Comparator layout
+-----------------
+The first drawn comparator met DRC and LVS but showed several milli-volts of systematic offset, each from
+a wire that the schematic does not have (cmp_offset at tt on the extracted layout, no mismatch). The clock
+track saclkn ran beside lb only (2.15 fF against 0.47 fF on la), which left about 6 mV at the input; it now
+runs between the la and lb tracks at equal length (2.43 and 2.22 fF). The hold's gate lane ran over the
+dummy's hold column (0.31 fF to hold, -1.33 mV); hold is now joined just under the switch, with holdg and
+holdgb at about 0.1 fF each (+0.23 mV). INP and hold lanes ran side by side (10.8 fF); a VSS lane between
+them brings that to 0.41 fF. The hold capacitor's top plate sat next to the preamp's load capacitors and
+was moved apart.
+
+Kit and tool traps met on the way: the rppd generator's default vias left Metal2 pads below M2.d, so the
+script draws its own contacts; Magic writes rppd without EXTBlock, which the script adds as a mask hint
+on the top cell; the well ties of the input pair had to run up both sides to meet LU.a; a port label of
+zero size gave no pin shape in the GDS; and Magic exits 0 when its script stops, so ``make layout`` checks
+that the GDS was written.
+
+Fine ladder DNL in mismatch samples
+-----------------------------------
+With rppd units of 0.5 um by 384 um (200 kOhm), the largest DNL at a major transition was 1.94 LSB in 30
+mismatch samples at tt, five of them over 1 LSB (weights, schematic): such units match to about 0.15 %,
+too poorly for the MSB. Three ways were tried (weights with 30 samples at tt, span at ss_cold and ff_hot,
+schematic, 2026-12-23):
+
+- Every unit 1 um wide and 759 um long, at the same 200 kOhm: 0.945 LSB, but a unit's RC grows with the
+  square of its length, so the ladder took 463 ns to reach 99.9 % at tt (239 ns before) and one end of
+  the span lost 1.6 fF at ss_cold. Not kept.
+- Only the four upper bits' units at 1 um by 759 um, with the series units lengthened by half a driver's
+  resistance: 0.815 LSB, still 415 ns to settle. Not kept.
+- Every unit 2 um wide at the same 384 um (50 kOhm), drivers four times wider and series units 0.25 um
+  longer: 0.62 LSB worst of 30 at tt, nominal DNL 0.005 to 0.030 LSB, and 99.9 % in 114 ns. Kept. It costs
+  about 13 uA and about 26,000 um2 of resistor.
+
+Lowest OUT in PHX
+-----------------
+The span bench's lowest OUT while PHX is high reads 0.027 V at ss_cold against the project's 0.25 V. The
+dip was first taken for the ladder lagging the sensor, but it comes as deep at code 512, where the ladder
+does not move. At PHX's rise the sensor drivers pull about 0.7 pC through each excitation rail, which is
+4 kOhm behind 20 fF, so VEXL rises by 0.15 V for about 20 ns; the idle coarse plates (3.15 pF) sit on
+VEXL and carry that onto IN, and OUT is driven to the rail. Three attempts (span at ss_cold and tt,
+schematic, 2026-12-23):
+
+- 10 pF of MIM on each rail: 0.060 V at ss_cold. Larger capacitors would slow the rails' recovery before
+  the strobe. Not kept.
+- The sensor drivers on an excitation string of their own: 0.229 V at ss_cold, 0.283 V at tt. The dip is
+  gone; what is left at ss_cold is the test cycle's own step of about -0.09 V below the reset level.
+- That string with the reset level raised to 0.35 VDD: 0.284 V at ss_cold, 0.343 V at tt and 0.384 V at
+  ff_hot, with the span unchanged. It adds 42 uA, and the higher level raises the resistance of the NMOS
+  reset and hold switches at ss_cold, so it has to be run through the cal, stab, noise and comparator
+  benches before it goes in. Not taken in yet.
+
+Span runs stopping after ladder changes
+---------------------------------------
+While the ladder was being changed, span runs at ss_cold stopped on the same NaN runaway: at 2.0 and
+4.55 us without the time-step guard, and with it, once, at 7.0155 us, after the last strobe. A stop is a
+lost run, whatever its time. With the kept ladder and the bench shortened by two cycles to save CPU time
+(it now ends at 5.3 us), the span runs at tt and ss_cold completed (signoff sim, 2026-12-23).
+
+Planted Coff fault stopped in the supply ramp
+---------------------------------------------
+The first sign-off run with the Coff fault planted (Coff written as 120 fF) lost the span run at tt: it
+stopped at 0.449 us, in the supply ramp, on the same Newton runaway, so the fault check saw an error and
+not a failing row, and failed. The time-step guard starts at the first clock edge and left the ramp
+bare. Fix: the span bench adds 1 ns breakpoints through the ramp from a pulse source limited to 500
+periods. With it the faulted span runs completed at the three corners with 28.2 to 39.6 fF of span, and
+the unfaulted ones read the same figures as before to four digits (signoff sim, 2026-12-23).

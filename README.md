@@ -27,79 +27,105 @@ below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 M
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit "Comparator: take back the spare output's wire load"), all on the schematic. No block
-is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from
-the model. All 13 cal runs of that sign-off run completed. `signoff/pending` lists every row that is not
-met, with its figure.
+2026-12-23 (commit "Pending: fine ladder matching met; decision noise and the IN settling crossing
+listed"). The comparator is drawn: its own row comes from its extracted layout, and every channel bench
+simulates that extraction with the other blocks on their schematics. The real-number model is not built,
+so no figure comes from the model. All 16 cal runs of that sign-off run completed. `signoff/pending`
+lists every row that is not met, with its figure.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within ±1 fF | -0.277 to -0.054 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
-| Residual offset, stretch | within ±0.5 fF | -0.277 to -0.054 fF | cal, as above | met (stretch) |
+| Residual offset after trim | within ±1 fF | -0.303 to -0.021 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
+| Residual offset, stretch | within ±0.5 fF | -0.303 to -0.021 fF | cal, as above | met (stretch) |
+| Residual with mismatch in every block | within ±1 fF (own row) | -0.343 to -0.193 fF | cal, tt, +0.6 pF, three samples | met |
 | Clock cycles to DONE | 20 or fewer | 19 | cal, as above | met |
-| Supply current during calibration | 300 uA or less | 142.5 to 144.2 uA | cal, tt at five mismatches | met |
-| Offset before trim (reported) | none | 0.79 to 1.10 fF | cal, three corners at 0 pF | printed |
-| Fine-trim span, each end | 60 fF or more | 64.1 to 80.1 fF | span, three corners | met |
+| Supply current during calibration | 300 uA or less | 156.0 to 157.9 uA | cal, tt at five mismatches | met |
+| Offset before trim (reported) | none | 0.96 to 1.20 fF | cal, three corners at 0 pF | printed |
+| Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
 | Mean fine step | 0.3 fF or less | 0.127 to 0.155 fF | span, three corners | met |
-| Comparator offset sigma | 2 mV or less | 1.49 (ss_cold) and 1.55 mV (tt) | cmp_offset, 30 samples each | met |
-| Comparator offset sigma, stretch | 1 mV or less | 1.55 mV | cmp_offset | missed (stretch) |
-| Charge amplifier phase margin | 60 degrees or more | 106.9 to 115.8 degrees | stab, sense and reset, three corners | met |
-| Input-referred noise (estimate from .noise) | none | 849 to 903 aF rms | noise, three corners | printed |
-| IN settling before the hold opens | 12 uV or less | 0.5 to 2.3 uV | cal | met |
-| Held VCM change across PHX | 10 uV or less | 5.4 to 72 uV (72 uV at ff_hot) | cal | missed, open |
-| Lowest OUT in PHX, span bench | 0.25 V or more | 0.026 V | span, ss_cold | missed, open |
+| Comparator offset sigma, extracted layout | 2 mV or less | 0.98 (tt) and 0.76 mV (ss_cold) | cmp_offset, 30 samples each, both configurations | met |
+| Comparator offset sigma, stretch | 1 mV or less | 0.98 mV | cmp_offset | met (stretch) |
+| Comparator DRC and LVS | zero errors, match | zero errors, match (3,684 um2, 171 fF of wiring) | signoff/comparator.toml | met |
+| Charge amplifier phase margin | 60 degrees or more | 106.2 to 116.2 degrees | stab, sense and reset, three corners | met |
+| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 861 to 908 aF rms | noise, three corners | printed, stretch missed |
+| IN settling before the hold opens | 12 uV or less | 0.53 to 2.48 uV | cal | met |
+| Held VCM change across PHX | 10 uV or less | 5.4 to 72.4 uV (72.4 uV at ff_hot) | cal | missed, open |
+| Lowest OUT in PHX, span bench | 0.25 V or more | 0.027 V | span, ss_cold | missed, open |
 | CMP held between strobes | 0 errors | 0 | cmp_timing, three corners | met |
-| Fine ladder DNL at major transitions | 1 LSB or less | 0.20 to 0.23 LSB | weights, three corners | met |
-| Fine ladder DNL, 30 mismatch samples | 1 LSB or less | 1.94 LSB | weights, tt | missed, open |
+| Fine ladder DNL at major transitions | 1 LSB or less | 0.005 to 0.030 LSB | weights, three corners | met |
+| Fine ladder DNL, 30 mismatch samples | 1 LSB or less | 0.62 LSB | weights, tt | met |
+| Planted faults | each caught | Coff at half size, preamp inputs swapped, centroid wiring swapped | span, cmp_timing, lvs | caught |
 | Model against transistors, SAR bench, reset test, logic flow | see the specification | not built | | open |
 
+Three faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy of the
+project: Coff written as 120 fF, which must fail the fine span (span bench); the preamp's inputs swapped in
+the schematic and the layout script alike, which keeps LVS matching and must fail the CMP check of the
+cmp_timing bench; and the common-centroid cross wiring swapped in the layout script alone, which must fail
+LVS. A fourth, in the SAR logic, waits for the SAR bench around the model.
+
 The noise estimate of about 0.9 fF rms per decision is close to the ±1 fF residual and is not seen by
-the transient runs, whose devices are silent. It is the largest known risk of the design.
+the transient runs, whose devices are silent. With the comparator's 0.2 fF of input-referred sigma, it
+puts the residual's scatter from one calibration to the next at about 0.9 fF rms (an estimate, in the
+datasheet). It is the largest known risk of the design.
 
 The cal runs used to stop at random in ngspice ("timestep too small, cause unrecorded"). The cause is a
 Newton runaway across a switching cascade, which PSP103 turns into NaN and from which ngspice does not
-recover (Design failures, "Cal runs stopped on a NaN Newton iterate"). The cal bench keeps its time
-steps short after every clock edge to avoid it. That makes a stop rarer, not impossible, so a change to
-the circuit or to the cal deck must be followed by a full run of the 13 cal cases.
+recover (Design failures, "Cal runs stopped on a NaN Newton iterate"). The cal, retrim and span benches
+keep their time steps short after every clock edge to avoid it, and the span bench through the supply
+ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
+followed by a full sign-off run and the recorded sweeps.
 
-CPU time of one run of each bench on this machine:
+CPU time of one run of each bench on this machine, from the sign-off run named above (each run's wall time
+with seven to ten other runs sharing the eight cores, which makes a run about 1.8 times slower than alone):
 
-| Bench | CPU time |
-|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 5.0 min (tt) and 5.5 min (ss_cold) alone, 4.7 to 7.9 min with six or seven runs sharing the cores |
-| span (two 7.3 us runs) | about 4.5 min |
-| cmp_offset (one mismatch sample) | about 1.2 min |
-| cmp_timing | about 2.2 min |
-| stab | about 1 min |
-| noise | about 1.3 min |
-| weights | about 8 s |
+| Bench | Runs in CI | Time of one run | Sum |
+|---|---|---|---|
+| cal (23.8 us of the whole channel with the SAR) | 16 | 412 to 761 s (330 to 340 s alone at tt) | 159 min |
+| cmp_offset (one mismatch sample, 8 transients of 655 ns) | 60 + 60 | 30 to 127 s | 115 min |
+| span (three runs of 5.3 us) | 3, and 3 in the Coff fault | 236 to 247 s | 12 min, and 12 min |
+| cmp_timing | 3, and 3 in the preamp fault | 81 to 89 s | 4 min, and 4 min |
+| noise | 3 | 50 to 67 s | 3 min |
+| stab | 3 | 40 to 51 s | 2 min |
+| weights | 33 | 3 to 5 s | 2 min |
 
-The cal figures come from signoff sim on 2026-12-23, over several batches of runs, and a cal run is
-still at or just over its 5 minute budget. The other figures are from an earlier sign-off run with
-about eight runs sharing the eight cores, and those benches have not changed since. The whole of
-`.ci/run` took 17 min 54 s on 8 cores in the run named above, against the 30 minutes that CI aims at.
+The comparator's offset samples run twice, once in each configuration, because the locked comparator row
+stands in both. The START rerun (731 s with the sign-off run's other runs, one run of 43.8 us) and the
+1 fF case are recorded by `make cases` instead of running in CI. The whole of `.ci/run` took 36 min 34 s
+on 8 cores in the run named above, against the 30 minutes that CI aims at; it is listed as open
+(`ci_time`).
 
 ## Using it
 
 The project needs the `signoff` command on PATH, ngspice 45 with Verilator (for the SAR logic through
-d_cosim), Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off:
+d_cosim), Magic (the comparator's layout), Netgen and KLayout (which `signoff` runs for LVS and DRC),
+Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. The layout picture in `doc/` is drawn by
+`layout/comparator_png.py` with the klayout module of `$PYTHON_EXE`. `signoff` is the project's sign-off:
 only a run that ends in SIGNOFF PASS is signed off. While any row or part is open, a full run ends in
 SIGNOFF OPEN and prints what is open from `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make cal` | builds the SAR logic and runs the whole channel calibrating at typical at +0.6 pF; prints the codes, the residual and the cycle count, and exits non-zero only when the run stops or finds no DONE or residual (on a clean clone with an empty HOME it exited 0 after 5 min on 2026-12-23, with a residual of -0.153 fF and 19 cycles) |
-| `make test` | the step script's tests, the SAR logic's d_cosim test, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the comparator with Magic from `layout/comparator.tcl` into `build/layout/comparator.gds` |
+| `make cal` | builds the SAR logic and the layout and runs the whole channel calibrating at typical at +0.6 pF; prints the codes, the residual and the cycle count, and exits non-zero only when the run stops or finds no DONE or residual |
+| `make cal-sweep` | cal at typical at eleven mismatches from -1.5 to +1.5 pF, recorded in `doc/records/cal_sweep.md`, failures too |
+| `make cases` | the search rerun by START after the mismatch moves from +1.5 to -0.6 pF, and a 1 fF mismatch, recorded in `doc/records/cases.md` |
+| `make crossings` | each block's shortest bench at five crossings of the supply, temperature and process ranges, recorded in `doc/records/crossings.md` |
+| `make test` | the step script's tests, the SAR logic's d_cosim test, then `signoff run` on every configuration in `signoff/`, side by side |
 | `.ci/run` | installs the packages, runs `make test` with an empty HOME and prints `signoff/pending` |
+
+The three recorded targets are outside CI, which has no time for them. Each writes its record through
+`scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim` judged.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file: chargeamp, coarse, fine, comparator, phases, and the top level wicaptrim |
-| `benches/` | ngspice decks (cal, span, cmp_offset, stab, noise, weights) and the MEMS model |
+| `layout/` | the comparator's Magic script and the KLayout script that draws its picture |
+| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights), the MEMS models and the time-step guard |
 | `rtl/`, `sim/` | the SAR logic, its d_cosim wrapper and its test deck |
-| `scripts/` | the step measurement (`steps.tcl`) that the cal and span benches run on their waveforms |
-| `tests/` | the step script's tests and their inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the datasheet, the design review and the design failures |
+| `scripts/` | the step measurement (`steps.tcl`) that the cal, retrim and span benches run on their waveforms, and the record writer |
+| `tests/` | the step script's tests and their inputs, and the planted faults (`tests/faults/`) |
+| `signoff/` | the two sign-off configurations (the channel and the drawn comparator), the locked limits and the list of open items |
+| `sweeps/` | configurations outside CI for the crossings and the extra whole-channel cases |
+| `doc/` | the datasheet, the design review, the design failures and the records of the sweeps |
