@@ -82,7 +82,7 @@ cases: $(COSIM_LIB) layout
 	echo "cases: $$done_runs of $$runs runs complete"; test "$$runs" = 2 && test "$$done_runs" = 2
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI,
-# recorded in doc/records/crossings.md
+# recorded in doc/records/crossings.md. Misses are recorded; a run that stops fails the target.
 # CROSSINGS and CROSS_BENCHES may name a subset to rerun; the record always covers every run.
 ALL_CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_lv ff_slow_passives ss_fast_passives
 ALL_CROSS_BENCHES := cal span stab cmp_timing weights
@@ -97,6 +97,8 @@ crossings: $(COSIM_LIB) layout
 	      > build/crossings/$$0/$$1.log 2>&1; cp build/crossings/$$0/$$1.log build/crossings/$$0/$$1/sim.log'
 	cd $(ROOT) && $(TCLSH) scripts/records.tcl doc/records/crossings.md "Crossings of the specification's ranges" \
 	  "make crossings" $(foreach c,$(ALL_CROSSINGS),$(foreach b,$(ALL_CROSS_BENCHES),$(c)/$(b)=build/crossings/$(c)/$(b)))
+	@runs=$$(grep -c '^| [a-z_]*/[a-z_]* |' doc/records/crossings.md); done_runs=$$(grep -c '^| .* | complete |' doc/records/crossings.md); \
+	echo "crossings: $$done_runs of $$runs runs complete"; test "$$runs" = "$$done_runs"
 
 # Comparator layout from the kit's devices and cells, into build/layout
 # Magic exits 0 even when the script stops, so the target checks for the GDS.

@@ -168,8 +168,9 @@ capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparat
 Measured figures
 ----------------
 
-The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Pending: fine
-ladder matching met; decision noise and the IN settling crossing listed"). Every channel bench simulates
+The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Docs: design
+reviews of the later hold and the wider ladder, failure notes, datasheet and README with the drawn
+comparator; pending CI time and VCM attempts"). Every channel bench simulates
 the comparator extracted from its layout and the other blocks from their schematics; the comparator's own
 row comes from its extraction alone. The real-number model is not built yet, so no figure comes from it.
 Misses are listed with the rest.

@@ -340,8 +340,8 @@ channel and from runs outside CI.
      - Row ``residual_mismatch`` (cal, tt, +0.6 pF, three samples, extracted comparator).
    * - IN does not settle to 12 uV at ss, 85 C and 1.08 V with slow passives.
      - Degrades margin
-     - Read cycle by cycle: only the reset after the SIGN decision misses (38 uV), the fine decisions read
-       1.0 to 1.6 uV and the residual +0.05 fF. Listed with its figure.
+     - Read cycle by cycle: only the reset after the SIGN decision misses (35 uV), the fine decisions read
+       1.0 to 1.6 uV and the residual -0.11 fF. Listed with its figure.
      - ``make crossings`` (doc/records/crossings.md); pending row ``crossing_in_settle``.
    * - The cal deck kept every node (370 to 830 MB a run), and CI grew past 30 minutes.
      - Degrades CI

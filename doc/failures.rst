@@ -203,11 +203,12 @@ crossings and the three sign-off corners then completed (schematic, 2026-12-23).
 IN settling at slow, hot and low supply
 ---------------------------------------
 At ss devices, 85 C and 1.08 V with slow passives (``make crossings``, cal at +0.6 pF, schematic), IN
-moved 38 uV against the held VCM in the last 20 ns of one reset, against 12 uV. Read cycle by cycle, the
+moved 38 uV against the held VCM in the last 20 ns of one reset, against 12 uV, and 35 uV once the
+comparator was extracted and the ladder widened. Read cycle by cycle, the
 worst reset is the one after the SIGN decision, where the coarse code first changes: IN starts that reset
 about 4 mV further out and settles with a time constant of about 50 ns (against about 23 ns at tt), so it
 has not finished within the 430 ns that remain. In the fine decisions IN moves 1.0 to 1.6 uV. The residual
-there is +0.05 fF. Not mended, and listed with its figure, since the fix (more amplifier current in reset)
+there is +0.05 fF, and -0.11 fF in the later run. Not mended, and listed with its figure, since the fix (more amplifier current in reset)
 moves every bench of the channel.
 
 Comparator layout

@@ -27,11 +27,14 @@ below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 M
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit "Pending: fine ladder matching met; decision noise and the IN settling crossing
-listed"). The comparator is drawn: its own row comes from its extracted layout, and every channel bench
-simulates that extraction with the other blocks on their schematics. The real-number model is not built,
-so no figure comes from the model. All 16 cal runs of that sign-off run completed. `signoff/pending`
-lists every row that is not met, with its figure.
+2026-12-23 (commit "Docs: design reviews of the later hold and the wider ladder, failure notes, datasheet
+and README with the drawn comparator; pending CI time and VCM attempts"), which ended SIGNOFF PASS for the
+comparator and SIGNOFF OPEN for the channel, with exit 0 and all three planted faults caught. An earlier
+clean-clone run, before the span bench's ramp guard, gave the same figures. The comparator is drawn: its
+own row comes from its extracted layout, and every channel bench simulates that extraction with the other
+blocks on their schematics. The real-number model is not built, so no figure comes from the model. All 16
+cal runs of that sign-off run completed. `signoff/pending` lists every row that is not met, with its
+figure.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
@@ -75,7 +78,7 @@ keep their time steps short after every clock edge to avoid it, and the span ben
 ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
 followed by a full sign-off run and the recorded sweeps.
 
-CPU time of one run of each bench on this machine, from the sign-off run named above (each run's wall time
+CPU time of one run of each bench on this machine, from the earlier clean-clone run (each run's wall time
 with seven to ten other runs sharing the eight cores, which makes a run about 1.8 times slower than alone):
 
 | Bench | Runs in CI | Time of one run | Sum |
@@ -91,8 +94,10 @@ with seven to ten other runs sharing the eight cores, which makes a run about 1.
 The comparator's offset samples run twice, once in each configuration, because the locked comparator row
 stands in both. The START rerun (731 s with the sign-off run's other runs, one run of 43.8 us) and the
 1 fF case are recorded by `make cases` instead of running in CI. The whole of `.ci/run` took 36 min 34 s
-on 8 cores in the run named above, against the 30 minutes that CI aims at; it is listed as open
-(`ci_time`).
+on 8 cores of an otherwise idle machine in the earlier clean-clone run (which failed its fault check,
+because the faulted span run stopped in the supply ramp, since mended), and 47 min 13 s in the run named
+above, while the recorded sweeps shared the machine for its first 25 minutes. Both are over the 30 minutes
+that CI aims at, which is listed as open (`ci_time`).
 
 ## Using it
 
@@ -114,7 +119,12 @@ SIGNOFF OPEN and prints what is open from `signoff/pending`.
 | `.ci/run` | installs the packages, runs `make test` with an empty HOME and prints `signoff/pending` |
 
 The three recorded targets are outside CI, which has no time for them. Each writes its record through
-`scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim` judged.
+`scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim` judged. On
+2026-12-23 (schematic with the extracted comparator) all eleven runs of `make cal-sweep` completed with
+residuals of -0.197 to -0.074 fF in 19 cycles; `make cases` reran the search from START in 20 edges to a
+residual of -0.139 fF and trimmed the 1 fF mismatch to -0.040 fF; and `make cal` on a clean clone with
+an empty HOME exited 0 with a residual of -0.115 fF in 19 cycles (15 minutes, with other runs sharing the
+machine).
 
 ## Layout of the project
 
