@@ -40,8 +40,9 @@ proc run_lines {label folder} {
         set post [file join [file dirname $log] post.log]
         set results {}
         if {[file exists $post]} {
+            set post_text [read_file $post]
             foreach {name label_text} {residual_ff residual cycles cycles} {
-                if {[regexp -line "^${name} = (\\S+)" [read_file $post] -> value]} {
+                if {[regexp -line "^${name} = (\\S+)" $post_text -> value]} {
                     lappend results "$label_text $value"
                 }
             }
