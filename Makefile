@@ -11,7 +11,7 @@ SAR_SOURCES := $(ROOT)/rtl/wicaptrim_sar.sv
 COSIM_WRAPPER := $(ROOT)/sim/sar_cosim.v
 COSIM_LIB := $(BUILD)/sim/sar_cosim.so
 
-.PHONY: all cosim cosim-test test-scripts test signoff cal cal-sweep cases crossings layout weights clean
+.PHONY: all cosim cosim-test test-scripts test signoff cal cal-sweep cases crossings layout weights dnl sweep plots clean
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
@@ -99,6 +99,56 @@ crossings: $(COSIM_LIB) layout
 	  "make crossings" $(foreach c,$(ALL_CROSSINGS),$(foreach b,$(ALL_CROSS_BENCHES),$(c)/$(b)=build/crossings/$(c)/$(b)))
 	@runs=$$(grep -c '^| [a-z_]*/[a-z_]* |' doc/records/crossings.md); done_runs=$$(grep -c '^| .* | complete |' doc/records/crossings.md); \
 	echo "crossings: $$done_runs of $$runs runs complete"; test "$$runs" = "$$done_runs"
+
+# Records of the model outside CI, each corner's parameters from its own block benches
+# dnl: the fine trim's 1024 codes, into doc/records/dnl.md and doc/records/dnl/
+# sweep: 200 mismatches and four outside the range, into doc/records/sweep.md and doc/records/sweep/
+# Both fail after writing the record when a corner could not be run.
+MODEL_CORNERS := tt ss_cold ff_hot
+OFFSET_SAMPLES ?= 30
+
+dnl:
+	rm -rf $(BUILD)/dnl && mkdir -p $(BUILD)/dnl
+	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
+	  { $(SIGNOFF) sim signoff/wicaptrim.toml model_span --corner $$corner --samples 0 --out build/dnl/$$corner \
+	    > build/dnl/$$corner.log 2>&1 || true; } & \
+	done; wait
+	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl dnl doc/records/dnl.md doc/records/dnl "make dnl" \
+	  $(foreach c,$(MODEL_CORNERS),$(c)=build/dnl/$(c)/spec/model_span/$(c))
+	$(MAKE) -C $(ROOT) $(PLOTENV)/.installed
+	cd $(ROOT) && $(PLOTENV)/bin/python scripts/plots.py $(foreach c,$(MODEL_CORNERS),--dnl $(c)=doc/records/dnl/$(c).txt)
+
+sweep: $(COSIM_LIB) layout
+	rm -rf $(BUILD)/sweep && mkdir -p $(BUILD)/sweep
+	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
+	  { $(SIGNOFF) sim sweeps/model.toml model_params --corner $$corner --samples 0 --out build/sweep/$$corner/params \
+	    > build/sweep/$$corner.params.log 2>&1 || true; } & \
+	  { $(SIGNOFF) sim signoff/wicaptrim.toml cmp_offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 1 \
+	    --out build/sweep/$$corner/offsets > build/sweep/$$corner.offsets.log 2>&1 || true; } & \
+	done; wait
+	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl sweep doc/records/sweep.md doc/records/sweep "make sweep" \
+	  $(foreach c,$(MODEL_CORNERS),$(c)=build/sweep/$(c)/params/spec/model_params/$(c)=build/sweep/$(c)/offsets)
+
+# Datasheet plots, drawn with matplotlib from the project's own virtual environment
+# The calibration waveform is the one that make cal leaves in build/cal.
+PYTHON3 ?= python3
+PLOTENV := $(BUILD)/plotenv
+CAL_WAVE := $(BUILD)/cal/spec/cal/tt_mismatch_pf_0.6/cal.txt
+
+$(PLOTENV)/.installed: $(ROOT)/scripts/plot_requirements.txt
+	rm -rf $(PLOTENV)
+	$(PYTHON3) -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install -r $<
+	touch $@
+
+$(CAL_WAVE):
+	$(MAKE) -C $(ROOT) cal
+
+plots: $(PLOTENV)/.installed $(BUILD)/layout/comparator.gds $(CAL_WAVE)
+	cd $(ROOT) && $(PLOTENV)/bin/python scripts/plots.py --cal $(CAL_WAVE) \
+	  $(foreach c,$(MODEL_CORNERS),--dnl $(c)=doc/records/dnl/$(c).txt) \
+	  $(foreach c,$(MODEL_CORNERS),--sweep $(c)=doc/records/sweep/$(c).txt)
+	cd $(ROOT) && $(PYTHON_EXE) layout/comparator_png.py
 
 # Comparator layout from the kit's devices and cells, into build/layout
 # Magic exits 0 even when the script stops, so the target checks for the GDS.

@@ -138,11 +138,12 @@ let out_sense = onoise_total
 let gain = $excitation*$charge_gain
 let cin = $out_per_volt/$charge_gain
 let cin_pf = cin*1e12
+let charge_gain_v_per_fc = $charge_gain*1e-15
 let gain_mv_per_ff = gain*1e-12
 let reset_noise_af = $dv_reset*cin/$excitation*1e18
 let sense_noise_af = out_sense/gain*1e18
 let input_noise_af = sqrt(reset_noise_af^2 + sense_noise_af^2)
-print cin_pf gain_mv_per_ff reset_noise_af sense_noise_af input_noise_af
+print cin_pf charge_gain_v_per_fc gain_mv_per_ff reset_noise_af sense_noise_af input_noise_af
 echo "note: input_noise_af is an estimate from .noise, without the double sampling or the correlation of the two samples"
 .endc
 .end
