@@ -147,6 +147,160 @@ A rising START reruns steps 2 to 5 without a reset; DONE then rises at the 20th 
 when START changes within a flop's setup window. START must stay high for at least one clock cycle. RST_N
 must stay low for at least one clock cycle.
 
+.. figure:: cal_out.png
+   :width: 80 %
+
+   OUT through one calibration at tt and +0.6 pF (``make cal``, schematic with the extracted comparator),
+   with RST_N and DONE below. Each spike is one decision's step. The steps shrink as the search closes
+   in, and the last two cycles are the residual cycle and the test cycle with 10 fF added.
+
+Logic interface timing
+----------------------
+
+The SAR logic reads CMP and moves the codes on SCK's rise. The channel gives it the windows below, which
+are also the constraints of its OpenROAD flow (td is 5.4 ns at ff_hot and 15 ns at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Signal
+     - Window
+     - Reason
+   * - CMP
+     - valid from 3 td minus 2 ns before the SCK rise that reads it, until the next CLK fall
+     - the comparator decides at CLK's fall and settles within 2 ns
+   * - SIGN, C5 to C0, F9 to F0
+     - must settle within 480 ns after the SCK rise, may change from the SCK rise on
+     - the channel takes a code at PHX's rise, 500 ns after SCK, behind about 20 ns of buffers and
+       drivers, and last used the old one at PHX's fall, td before SCK
+   * - DONE, SAT
+     - settle within 500 ns after the SCK rise
+     - read by the system's logic in the next half cycle
+   * - RST_N, START
+     - asynchronous
+     - each passes through flops on SCK; the minimum pulses are in the calibration sequence
+
+Real-number model
+-----------------
+
+``model/wicaptrim_model.sv`` models the channel for the records that are too long for transistors and for
+the SAR logic's own testbench. The SAR RTL runs unchanged around it. Each SCK fall is one sense phase, in
+which the model adds up the charge that reaches IN,
+
+   Q = (C_half + ΔC/2) V_P + (C_half − ΔC/2) V_N + Q_coarse(SIGN, code) + C_off (V_ladder(fine) − V_ladder(512)),
+
+where ΔC is the sensor's mismatch, V_P and V_N are the electrodes' steps, Q_coarse sums the charge of each
+set coarse bit for the present SIGN, and V_ladder is the ladder's output at a code. OUT then steps by
+−Q / C_fb, where C_fb is the feedback capacitance with the amplifier's finite gain, and CMP is high when that
+step, plus a seeded random decision noise, is below the comparator's trip point. The residual that the
+model reports is Q over V_P in fF, which is what the cal bench's test cycle measures on transistors.
+
+The defaults in the source are the design's values. The model bench (``model/model.tcl``) replaces them
+with figures that block benches give at the corner it runs at:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 30 30
+
+   * - Parameter
+     - Design value
+     - Block bench
+     - At tt (model bench)
+   * - V_P, V_N
+     - ±0.8 V
+     - charge: 1 pF halves behind 2 kOhm, charge to a held node
+     - ±0.800 V
+   * - Q_coarse per bit
+     - 40 fC × 2^k
+     - charge: each bit alone, both SIGN levels, and code 0
+     - 40.0 fC × 2^k to 0.1 %, 0 fC at code 0
+   * - V_ladder
+     - 0.3 VDD + 0.4 VDD × code / 1024
+     - ladder: DC sweep of all 1024 codes
+     - 0.3601 to 0.8394 V
+   * - C_off
+     - 240 fF
+     - charge: codes 1023 and 0 against midscale
+     - 240.2 fF
+   * - C_fb
+     - 160 fF
+     - noise: AC charge gain in sense
+     - 232.8 fF
+   * - Trip point
+     - 0 mV
+     - cmp_offset, no mismatch
+     - 0.125 mV
+   * - Decision noise
+     - 300 aF rms
+     - noise: estimate from .noise
+     - 891 aF rms
+
+The agreement run uses the corner's nominal trip point and no noise, as the transistor cal has neither.
+C_fb is taken at the noise bench's sense operating point, where OUT sits about 0.22 V above its reset
+level; the cal bench's test cycle shows about 18 % more gain at tt. The model's residual depends on C_fb
+only through the trip point, about 0.03 fF (Design failures, "Charge gain of the noise bench"). The
+channel's own offset before trim (about 1 fF) is not modelled, so the model's fine code ends a few codes
+from the transistors' while the residuals agree.
+
+.. figure:: fine_dnl.png
+   :width: 80 %
+
+   DNL and INL of the fine trim against the end-point line, from the model's ladder at each corner
+   (``make dnl``, schematic of the fine block).
+
+.. figure:: residual_sweep.png
+   :width: 80 %
+
+   Residual after trim against the sensor's mismatch, 200 values per corner through the model with
+   seeded comparator offsets and decision noise (``make sweep``).
+
+SAR logic verification
+----------------------
+
+The sar bench (``sim/sar_tb.sv``, Icarus) runs the RTL around the model with the model's design values. A
+reference search written in the testbench decides each bit from the model's charge, so the RTL's keep
+conditions are checked and not copied. The reset bench (``sim/reset_tb.sv``) holds every input at a known
+level, in four copies for the four pairs of CMP and START, and looks for an unknown output in reset and
+after the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Group
+     - Checks
+     - Cases
+   * - power-up
+     - 10
+     - RST_N low from power-up
+   * - directed
+     - 370
+     - 37 mismatches, among them 0, ±1 fF, ±0.1 fF, both sides of coarse steps, ±1.5 and ±3.2 pF, each
+       checked against the reference codes, DONE's edge, the held codes, SIGN, SAT and the residual
+   * - random
+     - 240
+     - 24 mismatches within ±1.5 pF from a fixed seed
+   * - start
+     - 102
+     - reruns by START after the mismatch moves, with START just before an SCK edge (DONE at edge 20),
+       at an edge (edge 21), during a search, and held high through a reset (no rerun)
+   * - outside
+     - 79
+     - ±3.6, ±4 and ±5 pF after a reset and ±4 pF by START, which must raise SAT
+   * - reset
+     - 74
+     - RST_N asserted at edges 0, 2, 6, 14 and 18 of a search and after a rerun: zero trim at once, then a
+       full search
+   * - noise
+     - 84
+     - 28 searches with the design's 300 aF of decision noise: DONE's edge, SAT and the residual within ±1 fF
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``): 235 cells (29 flops), 3,204 um2 of
+cells on a die of 105 um by 105 um, routed with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries, timed at each corner with a 5 % derate. The asynchronous RST_N and START are left untimed from
+their ports, since only synchroniser flops see them.
+
 Comparator layout
 -----------------
 

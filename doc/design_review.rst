@@ -23,12 +23,14 @@ First review of the plan
      - Blocks residual rows
      - The logic runs on SCK, 3 td after the fall, so codes land with about 490 ns of reset left.
      - cal at -1.5, -0.6, +0.6 and +1.5 pF at tt (both signs); row ``in_settle`` (IN moves less than
-       12 uV in the last 20 ns of each PHR). The START re-trim from +1.5 to -0.6 pF is not built yet.
+       12 uV in the last 20 ns of each PHR). The START re-trim from +1.5 to -0.6 pF on transistors is
+       recorded by ``make cases``, and the sar bench reruns the search by START after the mismatch moves.
    * - The residual window ended after the reset had closed, so the 10 fF test cycle read glitch against
        glitch.
      - Blocks residual rows
      - The step is OUT 1 ns before the strobe less OUT when PHR opens, which is what the comparator judges.
-     - Step script test with a reset transient after the strobe. The 1 fF bench case is not built yet.
+     - Step script test with a reset transient after the strobe. The 1 fF case is recorded by
+       ``make cases``.
    * - A NAND SR latch after a PMOS-input StrongARM lost CMP on the edge that the logic sampled.
      - Blocks rows if the race is lost
      - NOR SR latch; the logic samples CMP on SCK, 3 td after the decision.
@@ -38,7 +40,8 @@ First review of the plan
      - Each end code is held against 64 fF of the opposite sign and the remaining step is referred by the
        test-cycle gain.
      - span at every corner; row ``span_out_min`` (lowest OUT in PHX, 0.25 V or more). The planted Coff
-       fault is not written yet.
+       fault ``coff_half`` must fail ``fine_span``, and its second entry ``coff_half_model`` must fail
+       ``model_span``.
    * - A slow VCM filter still settled from power-up during the fine decisions.
      - Blocks residual rows
      - VCM is sampled from its own string in every PHR and held in PHX.
@@ -86,13 +89,15 @@ These cases were found by reading the plan and the specification, with no simula
        (2 fF from PHR to the hold node leaves about 1.5 fF at ss_cold) would pass every row.
      - Blocks residual rows once drawn
      - cal and cmp_offset are to load the comparator extracted in the same build and fail without it.
-     - Not built yet: the comparator is not drawn. Listed in signoff/pending.
+     - The comparator is drawn, and the models configuration gives it its layout key, so cal, cmp_offset,
+       cmp_timing, stab, noise and the model bench simulate its extraction from ``make layout``.
    * - No bench measured the ladder's bit weights, so a 2 % low bit-9 leg (a 10 LSB gap at midscale) passed
        every row.
      - Blocks residual rows at a gap
      - A weights bench drives the fine block through every major transition at every corner.
      - Row ``fine_dnl`` (largest DNL at a major transition, no mismatch) and ``fine_dnl_mismatch``
-       (30 samples). Building the model's ladder from the weights waits for the model.
+       (30 samples). The model takes its ladder from the 1024-code sweep of the ladder bench, and
+       ``make dnl`` records its DNL and INL at every corner.
    * - The sampled VCM noise is not common to both samples of a step, so the noise estimate was about half
        the true value.
      - Degrades margin
@@ -134,12 +139,14 @@ polarity were given to a fresh reviewer with the specification alone.
      - Degrades margin (model_agreement)
      - Drivers of 8 um PMOS and 3 um NMOS (about 150 Ohm each). The model is to take a full 1024-code DC
        sweep, not ten weights.
-     - Not built yet: waits for the model. Listed in signoff/pending.
+     - The ladder bench sweeps all 1024 codes at each corner and the model reads the table. Row
+       ``model_agreement`` (model bench at every corner) and ``make dnl``.
    * - A START rerun needs 20 SCK edges (two sync edges, the clearing edge, 17 decisions), one more than
        after a reset, and 21 if the first flop misses its setup.
      - Degrades margin
      - None yet. START acts on its rising edge only, so a START held high does not stall the search.
-     - ``make cosim-test`` prints 20 edges from START. The cycles row is measured from the reset release.
+     - ``make cosim-test`` prints 20 edges from START, and the sar bench checks 20 edges from START (21
+       when START moves at an SCK edge). The cycles row is measured from the reset release.
    * - The sense-phase time constant is 71 ns, not 47 ns, once the series load of Cf and the input
        capacitance at OUT is counted, so the sense window holds 6.8 time constants.
      - Degrades margin
@@ -148,7 +155,8 @@ polarity were given to a fresh reviewer with the specification alone.
    * - An RST_N glitch shorter than a flop's reset pulse can free some flops and not others.
      - Minor
      - The datasheet states a minimum RST_N pulse.
-     - No simulation; a datasheet rule.
+     - A datasheet rule. The sar bench asserts RST_N in the middle of a search and checks that every
+       output returns to zero trim at once; the reset bench checks that no output is unknown.
 
 Review of the hold timing
 -------------------------

@@ -277,3 +277,32 @@ not a failing row, and failed. The time-step guard starts at the first clock edg
 bare. Fix: the span bench adds 1 ns breakpoints through the ramp from a pulse source limited to 500
 periods. With it the faulted span runs completed at the three corners with 28.2 to 39.6 fF of span, and
 the unfaulted ones read the same figures as before to four digits (signoff sim, 2026-12-23).
+
+Coarse charges read off by 4 fC
+-------------------------------
+The first charge bench integrated each summing node's source current with ``meas integ`` and read
+-3.7 fC at coarse code 0 with SIGN low and +8.3 fC with SIGN high, although no plate moves at code 0 and
+the rails end where they started. The trapezoid of the measure over the plates' large switching currents
+does not match the simulator's own integration. Fix: each source's current is integrated by the simulator
+on a 1 pF capacitor (a current-controlled source), and the charge is read as that node's change. Code 0
+then reads 0 fC and one unit 40.0 fC at tt, which is 50 fF times the 0.8 V excitation (charge bench,
+schematic, 2026-12-23).
+
+Model agreement of 0.87 fF from a noise that was meant to be off
+----------------------------------------------------------------
+The first model bench at tt read a model residual of +0.753 fF against the transistors' -0.115 fF. The
+agreement run passes +noise_af=0 after the parameters, but vvp takes the first of two equal plusargs, so
+the model kept the 891 aF of decision noise from the noise bench. Fix: the model bench replaces a
+parameter instead of appending a second one. The same run then gives -0.161 fF (model, tt, +0.6 pF).
+
+Charge gain of the noise bench
+------------------------------
+The model takes its feedback capacitance from the noise bench's AC charge gain, 4.30 mV per fC at tt
+(232.8 fF), which is flat from 1 to 100 kHz. The test cycle of the cal bench at the same corner moves OUT by
+41.7 mV for 8 fC (5.21 mV per fC, 192 fF). The two differ because the noise bench's sense operating point,
+the end of a transient through a slow clock edge, leaves OUT about 0.22 V above its reset level, where the
+output stage has less gain, while in a cal cycle OUT moves only a few millivolts. A transient copy of that
+operating point's path stopped with "timestep too small" at 2.63 us, so the point was not moved. The
+model's residual depends on this gain only through the comparator's trip point (0.125 mV at tt, 0.03 fF
+either way), but the sense part of the noise estimate is referred by the same gain and so reads high by up
+to about 20 %.

@@ -100,12 +100,21 @@ proc offset_sigma {corner offsets} {
     return [list [expr {sqrt($sum / ($count - 1))}] $count]
 }
 
-proc sweep_row {corner run offsets tables} {
+# With quiet set, the same sweep without the decision noise, to show the offsets' share
+proc sweep_row {corner run offsets tables quiet} {
     set arguments [run_arguments $run]
     lassign [offset_sigma $corner $offsets] sigma samples
+    set label $corner
+    set table [file join $tables $corner.txt]
+    if {$quiet} {
+        set index [lsearch -glob $arguments +noise_af=*]
+        set arguments [lreplace $arguments $index $index +noise_af=0]
+        set label "$corner, no noise"
+        set table [file join $tables ${corner}_no_noise.txt]
+    }
     set output [simulate $run [concat $arguments [list +mode=sweep +count=200 +from_pf=-1.5 +to_pf=1.5 \
         +offset_sigma_mv=$sigma +offset_seed=11 +seed=1]]]
-    write_file [file join $tables $corner.txt] $output
+    write_file $table $output
     set residuals {}
     set cycles {}
     set misses 0
@@ -148,7 +157,7 @@ proc sweep_row {corner run offsets tables} {
     }
     set sigma_residual [expr {sqrt($sum / ($count - 1))}]
     set cycles [lsort -integer -unique $cycles]
-    return [format "| %s | %.3f (%d) | %.3f | %.3f | %.3f | %.3f | %d | %s | %d | %d of %d |" $corner $sigma $samples \
+    return [format "| %s | %.3f (%d) | %.0f | %.3f | %.3f | %.3f | %d | %s | %d | %d of %d |" $label $sigma $samples \
         [argument $arguments noise_af] $mean $sigma_residual $worst $misses [join $cycles ", "] $sat_inside \
         $sat_outside $outside]
 }
@@ -179,7 +188,9 @@ proc main {arguments} {
             "trim's range (-5, -4, +4 and +5 pF). Each value draws its comparator offset about the nominal trip" \
             "point, with the sigma of the cmp_offset samples at that corner (fixed seed 11), and every decision" \
             "draws the decision noise of the noise bench (fixed seed 1). The residual is the net mismatch that" \
-            "the final codes leave, in fF. The values are in [file tail $tables]/CORNER.txt." "" \
+            "the final codes leave, in fF. The same sweep without the decision noise shows the share of the" \
+            "offsets and the quantisation. The values are in [file tail $tables]/CORNER.txt and" \
+            "[file tail $tables]/CORNER_no_noise.txt." "" \
             "| corner | offset sigma (mV, samples) | noise (aF rms) | mean (fF) | sigma (fF) | worst (fF) | beyond 1 fF | cycles | SAT in range | SAT outside |" \
             "|---|---|---|---|---|---|---|---|---|---|"]
     }
@@ -191,7 +202,9 @@ proc main {arguments} {
             if {$mode eq "dnl"} {
                 dnl_row $corner [lindex $parts 1] $tables
             } else {
-                sweep_row $corner [lindex $parts 1] [lindex $parts 2] $tables
+                set noisy [sweep_row $corner [lindex $parts 1] [lindex $parts 2] $tables 0]
+                set quiet [sweep_row $corner [lindex $parts 1] [lindex $parts 2] $tables 1]
+                string cat $noisy \n $quiet
             }
         } row]} {
             set row "| $corner | failed: $row |"
