@@ -11,8 +11,9 @@ codes in 19 clock cycles and then holds them.
 Functions
 ---------
 
-- Charge amplifier: PMOS-input folded cascode with a 160 fF feedback capacitor, reset in every cycle, so
-  1 fF of mismatch gives about 5 mV at OUT (about 4 mV at ss_cold).
+- Charge amplifier: PMOS-input folded cascode with a 160 fF feedback capacitor, reset in every cycle to
+  VCM (0.3 VDD, sampled from its own string and held on 4 pF), so 1 fF of mismatch gives about 4 mV at
+  OUT (4.17 mV from the test cycle of the model bench's cal at tt).
 - Coarse array: six binary-weighted groups of 50 fF units (1 to 32), steered by SIGN to either phase of the
   excitation. The excitation rails VEXH and VEXL sit at 5/6 and 1/6 of VDD, so the trim scales with
   the supply.
@@ -322,12 +323,13 @@ capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparat
 Measured figures
 ----------------
 
-The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Docs: design
-reviews of the later hold and the wider ladder, failure notes, datasheet and README with the drawn
-comparator; pending CI time and VCM attempts"). Every channel bench simulates
-the comparator extracted from its layout and the other blocks from their schematics; the comparator's own
-row comes from its extraction alone. The real-number model is not built yet, so no figure comes from it.
-Misses are listed with the rest.
+The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Sweep
+record with and without the decision noise, CI checks the logic tools, pending without the built parts,
+datasheet sections for the model and the logic, review rows name their tests"). Every channel bench
+simulates the comparator extracted from its layout and the other blocks from their schematics; the
+comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
+with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
+routed netlist. Misses are listed with the rest.
 
 .. list-table::
    :header-rows: 1
@@ -397,22 +399,102 @@ Misses are listed with the rest.
      - none
      - 3,684 um2, 171 fF
      - layout
+   * - Model's residual against the transistors', +0.6 pF (model)
+     - 0.3 fF or less
+     - 0.046 (tt), 0.044 (ss_cold) and 0.112 fF (ff_hot)
+     - all
+   * - Model's fine-trim span, each end (model)
+     - 60 fF or more (own row)
+     - 64.8 to 79.1 fF
+     - all
+   * - SAR bench around the model (model, RTL)
+     - no failure, 50 checks or more
+     - 0 failures in 959 checks
+     - design values
+   * - Unknown outputs after reset (RTL, Icarus)
+     - none
+     - 0
+     - none
+   * - OpenROAD flow of the SAR logic (routed netlist)
+     - no violation, no negative slack, 5 % derate
+     - 0 violations, setup slack 12.87 ns (slow), hold slack 0.116 ns (fast)
+     - slow and fast libraries
 
 Outside CI, ``make cal-sweep``, ``make cases`` and ``make crossings`` record the calibration over the
 mismatch range, a search rerun by START, a 1 fF mismatch, and the blocks at the crossings of the supply,
-temperature and process ranges (doc/records).
+temperature and process ranges, and ``make dnl`` and ``make sweep`` the model's fine trim at every code
+and the residual over 200 mismatches at each corner (doc/records).
 
-Residual spread (estimate)
---------------------------
+Residual spread
+---------------
 
 The transient runs are noiseless, so the residual figures above show where the search lands, not how far
-one calibration scatters from the next. Two terms set that scatter. The loop nulls OUT's step to the
-comparator's offset, whose sigma of 0.98 mV at tt and 0.76 mV at ss_cold is about 0.2 fF at the input
-(5 mV per fF at tt, 4 mV per fF at ss_cold). The decision noise is estimated at 0.86 to 0.91 fF rms from
-.noise, and a SAR's final code moves by about one sigma of it. Together they give about 0.9 fF rms, so the
-±1 fF residual limit sits near one sigma of the scatter. This is an estimate: the .noise figure keeps the
-flicker noise that the hold's double sampling removes and leaves out the correlation between the two
-samples, so it errs high, but the scatter is the largest known risk of the design.
+one calibration scatters from the next. ``make sweep`` runs the model through 200 mismatches from -1.5 to
++1.5 pF at each corner, each with its own comparator offset drawn with the sigma of 30 cmp_offset samples at
+that corner, and with every decision drawing the noise bench's decision noise (doc/records/sweep.md):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Offset sigma
+     - Noise
+     - Mean
+     - Sigma
+     - Worst
+     - Beyond ±1 fF
+   * - tt
+     - 0.98 mV
+     - 891 aF
+     - -0.12 fF
+     - 0.66 fF
+     - -1.97 fF
+     - 25 of 200
+   * - tt, no noise
+     - 0.98 mV
+     - none
+     - -0.14 fF
+     - 0.27 fF
+     - -1.01 fF
+     - 1 of 200
+   * - ss_cold
+     - 0.76 mV
+     - 908 aF
+     - -0.10 fF
+     - 0.70 fF
+     - +2.37 fF
+     - 28 of 200
+   * - ss_cold, no noise
+     - 0.76 mV
+     - none
+     - -0.14 fF
+     - 0.24 fF
+     - -0.94 fF
+     - 0 of 200
+   * - ff_hot
+     - 1.77 mV
+     - 861 aF
+     - -0.38 fF
+     - 0.77 fF
+     - -2.52 fF
+     - 46 of 200
+   * - ff_hot, no noise
+     - 1.77 mV
+     - none
+     - -0.39 fF
+     - 0.43 fF
+     - -1.72 fF
+     - 17 of 200
+
+Every search took 19 cycles, no value in range raised SAT, and the four values outside the trim's range
+(-5, -4, +4 and +5 pF) raised it at every corner. With the noise estimate as it stands, 12 to 23 % of
+calibrations would end outside ±1 fF. The comparator's offset alone leaves 0 to 8.5 %, most of it at
+ff_hot, where the offset sigma is 1.77 mV (the specification judges that sigma at tt and ss_cold only).
+Two things make these figures pessimistic: the noise estimate keeps the flicker noise that the hold's
+double sampling removes, and the model refers the offset and the sense noise through the noise bench's
+charge gain, which is about 18 % below the gain of a cal cycle. The decision noise is still the largest
+known risk of the design.
 
 Known limitations
 -----------------
@@ -420,7 +502,11 @@ Known limitations
 - ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
   cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
   run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The decision noise, about 0.9 fF rms per decision (estimate), is close to the residual limit.
+- The decision noise, about 0.9 fF rms per decision (estimate), puts 12 to 23 % of calibrations outside
+  ±1 fF in the model's sweep, and the comparator's offset at ff_hot puts 8.5 % there on its own.
+- The model leaves out the channel's own offset before trim and takes its gain at the noise bench's
+  operating point; its residual agrees with the transistors' within 0.3 fF at every corner all the same.
+- The logic flow times both corners with the parasitics that the flow extracted at its typical rules.
 - A calibration run takes 5.5 to 5.7 minutes of CPU alone, over its 5 minute budget, and CI takes more
   than the 30 minutes that it aims at.
 - Only the comparator is drawn; the other blocks are simulated from their schematics with estimated

@@ -362,3 +362,55 @@ channel and from runs outside CI.
      - Must be handled
      - The target judges the run itself: DONE and a residual found.
      - ``make cal`` on a clean clone, its exit status in README.
+
+Review of the sensor string and the 0.35 VDD reset level
+--------------------------------------------------------
+
+To lift the lowest OUT in PHX, the sensor drivers were given an excitation string of their own (another
+42 uA) and the reset level was moved from 0.3 to 0.35 VDD. The change was given to a fresh reviewer with
+the specification alone, who worked the cases by hand and ran a copy of the design (signoff sim,
+schematic with the extracted comparator, 2026-12-23). The change was not taken in, because of the first
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In every fine decision of a cal run at ff_hot and -1.5 pF, OUT falls from 0.454 to 0.137 V about
+       19 ns after PHX rises, and at tt and +1.5 pF it rises by 0.29 V. The sensor halves (1.75 and
+       0.25 pF behind 2 kOhm) settle in 10.5 and 1.5 ns while the active plates settle in 6 ns, so about
+       0.3 pC is left uncancelled for a few nanoseconds. The span bench, with the coarse array off, does
+       not see it.
+     - Degrades margin
+     - Match the edge rates of the sensor and plate drivers; the lowest OUT of the fine decisions belongs
+       in the cal bench's figures.
+     - cal at ff_hot and -1.5 pF with the lowest OUT read per PHX from cal.txt (reviewer's copy).
+   * - The overload cases of cmp_timing are written against 0.3 VDD, so at 0.35 VDD they no longer put
+       INP at 0.1 V and at VDD - 0.3 V.
+     - Minor
+     - Write both cases against the base level.
+     - cmp_timing, printing INP in cycles 5 and 6.
+   * - The VCM tap at 0.35 VDD has 27.3 kOhm of source resistance and its switch less gate drive, so the
+       sample settles about 1.4 times slower; the slow, hot, low-supply crossing, already at 35 uV, would
+       grow.
+     - Degrades margin
+     - Shorter string units (about 11.1 kOhm).
+     - make crossings, cal at +0.6 pF.
+   * - Two strings match only to about 0.28 %, about 4 fF at 1.5 pF (1 sigma), taken from the fine span.
+     - Minor
+     - Interleave the two strings' units in the layout.
+     - A mismatch sample at ±1.5 pF.
+   * - The switches pass 0.38 to 0.46 V, deeper in the band of the first review's switch rule; the
+       reset switch goes from about 3 to 4.1 kOhm at ss_cold.
+     - Minor
+     - None needed for the reset loop (106.6 degrees).
+     - stab at ss_cold.
+
+Checked and passed in the copy: the lowest OUT of the span bench (0.284, 0.342 and 0.412 V at ss_cold, tt
+and ff_hot), residuals of -0.087 to -0.310 fF, 19 cycles, 198 uA at tt, IN settling of 0.8 to 3.2 uV,
+phase margin, the fine span and step, CMP held between strobes, and the tail headroom of the amplifier
+and the comparator's preamp at ss_cold. The comparator's offset samples were not run.

@@ -260,7 +260,15 @@ schematic, 2026-12-23):
 - That string with the reset level raised to 0.35 VDD: 0.284 V at ss_cold, 0.343 V at tt and 0.384 V at
   ff_hot, with the span unchanged. It adds 42 uA, and the higher level raises the resistance of the NMOS
   reset and hold switches at ss_cold, so it has to be run through the cal, stab, noise and comparator
-  benches before it goes in. Not taken in yet.
+  benches before it goes in.
+
+The third attempt was then reviewed as a change of the plan ("Review of the sensor string and the 0.35 VDD
+reset level") and not taken in. The reviewer's copy confirmed the span bench's figures and every other
+row it ran, but found that OUT still falls to 0.137 V in every fine decision of a cal run at ff_hot and
+-1.5 pF, because the 1.5 pF of active coarse plates settles faster than the unequal sensor halves behind
+their 2 kOhm, so the row's purpose is not met at the ends of the mismatch range either way. The residual
+keeps its charge there (-0.23 fF). Matching the edge rates of the sensor and plate drivers is the next
+step, and it needs its own full run.
 
 Span runs stopping after ladder changes
 ---------------------------------------

@@ -27,14 +27,13 @@ below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 M
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit "Docs: design reviews of the later hold and the wider ladder, failure notes, datasheet
-and README with the drawn comparator; pending CI time and VCM attempts"), which ended SIGNOFF PASS for the
-comparator and SIGNOFF OPEN for the channel, with exit 0 and all three planted faults caught. An earlier
-clean-clone run, before the span bench's ramp guard, gave the same figures. The comparator is drawn: its
-own row comes from its extracted layout, and every channel bench simulates that extraction with the other
-blocks on their schematics. The real-number model is not built, so no figure comes from the model. All 16
-cal runs of that sign-off run completed. `signoff/pending` lists every row that is not met, with its
-figure.
+2026-12-23 (commit "Sweep record with and without the decision noise, CI checks the logic tools, pending
+without the built parts, datasheet sections for the model and the logic, review rows name their tests"),
+which ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the channel, with exit 0 and all five
+planted faults caught. The comparator is drawn: its own row comes from its extracted layout, and every
+channel bench simulates that extraction with the other blocks on their schematics. The model's figures
+come from the model with parameters from those benches at the same corner. All 16 cal runs and the three
+cal runs of the model bench completed. `signoff/pending` lists every row that is not met, with its figure.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
@@ -57,14 +56,25 @@ figure.
 | CMP held between strobes | 0 errors | 0 | cmp_timing, three corners | met |
 | Fine ladder DNL at major transitions | 1 LSB or less | 0.005 to 0.030 LSB | weights, three corners | met |
 | Fine ladder DNL, 30 mismatch samples | 1 LSB or less | 0.62 LSB | weights, tt | met |
-| Planted faults | each caught | Coff at half size, preamp inputs swapped, centroid wiring swapped | span, cmp_timing, lvs | caught |
-| Model against transistors, SAR bench, reset test, logic flow | see the specification | not built | | open |
+| Model against transistors | 0.3 fF or less | 0.044 to 0.112 fF | model, one cal at +0.6 pF and the block benches at each corner | met |
+| Model's fine-trim span, each end | 60 fF or more (own row) | 64.8 to 79.1 fF | model_span, three corners | met |
+| SAR bench around the model | 0 failures, 50 checks or more | 0 failures in 959 checks | sar (Icarus), design values | met |
+| Reset test | 0 unknown outputs | 0 | reset (Icarus) | met |
+| Stock OpenROAD flow of the SAR logic | 0 violations, no negative slack | 0 violations, setup slack 12.87 ns, hold slack 0.116 ns | flow, slow and fast corners, 5 % derate | met |
+| Planted faults | each caught | Coff at half size (twice), preamp inputs swapped, centroid wiring swapped, fine keep condition inverted | span and model_span, cmp_timing, lvs, sar | caught |
 
-Three faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy of the
-project: Coff written as 120 fF, which must fail the fine span (span bench); the preamp's inputs swapped in
-the schematic and the layout script alike, which keeps LVS matching and must fail the CMP check of the
-cmp_timing bench; and the common-centroid cross wiring swapped in the layout script alone, which must fail
-LVS. A fourth, in the SAR logic, waits for the SAR bench around the model.
+Five faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy of the
+project: Coff written as 120 fF, which must fail the fine span on transistors (span bench) and, as a second
+entry, the model's span (model_span bench); the preamp's inputs swapped in the schematic and the layout
+script alike, which keeps LVS matching and must fail the CMP check of the cmp_timing bench; the
+common-centroid cross wiring swapped in the layout script alone, which must fail LVS; and the fine SAR's
+keep condition inverted in the RTL, which must fail the sar bench.
+
+The model takes its parameters from block benches run at the same corner in the same sign-off run: the
+charge bench (electrode steps, each coarse bit's charge for both SIGN levels, and Coff), the ladder bench
+(all 1024 codes), the noise bench (charge gain and decision noise) and cmp_offset (the trip point). The
+model bench then runs one transistor cal and the model at the same mismatch, with the nominal trip point
+and no noise, and prints the magnitude of the difference of the two residuals.
 
 The noise estimate of about 0.9 fF rms per decision is close to the ±1 fF residual and is not seen by
 the transient runs, whose devices are silent. With the comparator's 0.2 fF of input-referred sigma, it
@@ -78,32 +88,38 @@ keep their time steps short after every clock edge to avoid it, and the span ben
 ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
 followed by a full sign-off run and the recorded sweeps.
 
-CPU time of one run of each bench on this machine, from the earlier clean-clone run (each run's wall time
+CPU time of one run of each bench on this machine, from the clean-clone run named above (each run's wall time
 with seven to ten other runs sharing the eight cores, which makes a run about 1.8 times slower than alone):
 
 | Bench | Runs in CI | Time of one run | Sum |
 |---|---|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 16 | 412 to 761 s (330 to 340 s alone at tt) | 159 min |
-| cmp_offset (one mismatch sample, 8 transients of 655 ns) | 60 + 60 | 30 to 127 s | 115 min |
+| cal (23.8 us of the whole channel with the SAR) | 16 | 370 to 500 s (330 to 340 s alone at tt) | 120 min |
+| cmp_offset (one mismatch sample, 8 transients of 655 ns) | 60 + 60 | 29 to 90 s | 80 min |
 | span (three runs of 5.3 us) | 3, and 3 in the Coff fault | 236 to 247 s | 12 min, and 12 min |
 | cmp_timing | 3, and 3 in the preamp fault | 81 to 89 s | 4 min, and 4 min |
 | noise | 3 | 50 to 67 s | 3 min |
 | stab | 3 | 40 to 51 s | 2 min |
 | weights | 33 | 3 to 5 s | 2 min |
+| model (one cal and the charge, ladder, noise and cmp_offset benches beside it) | 3 | 498 to 520 s | 25 min |
+| model_span (charge and ladder benches, then the model) | 3, and 3 in the Coff fault | 65 to 91 s | 4 min, and 4 min |
+| flow (ORFS on two cores, then timing at both corners) | 1 | 142 s | 2 min |
+| sar, reset (Icarus) | 1 each, and sar in the logic fault | under 1 s | |
 
 The comparator's offset samples run twice, once in each configuration, because the locked comparator row
-stands in both. The START rerun (731 s with the sign-off run's other runs, one run of 43.8 us) and the
-1 fF case are recorded by `make cases` instead of running in CI. The whole of `.ci/run` took 36 min 34 s
-on 8 cores of an otherwise idle machine in the earlier clean-clone run (which failed its fault check,
-because the faulted span run stopped in the supply ramp, since mended), and 47 min 13 s in the run named
-above, while the recorded sweeps shared the machine for its first 25 minutes. Both are over the 30 minutes
-that CI aims at, which is listed as open (`ci_time`).
+stands in both. The START rerun and the 1 fF case are recorded by `make cases` instead of running in CI.
+The whole of `.ci/run` took 33 min 56 s on 8 cores in the run named above: 27.9 minutes of spec runs, then
+5.9 minutes of fault runs, with `make cal` and `make plots` sharing the machine for its first 9 minutes
+and up to three block and cal runs of a scratch copy for its last 12. The machine was saturated throughout, so the time follows the total CPU of the runs; it is
+over the 30 minutes that CI aims at, which is listed as open (`ci_time`).
 
 ## Using it
 
 The project needs the `signoff` command on PATH, ngspice 45 with Verilator (for the SAR logic through
-d_cosim), Magic (the comparator's layout), Netgen and KLayout (which `signoff` runs for LVS and DRC),
-Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. The layout picture in `doc/` is drawn by
+d_cosim), Icarus Verilog (the model, the SAR bench and the reset test), Magic (the comparator's layout),
+Netgen and KLayout (which `signoff` runs for LVS and DRC), OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys (the logic's flow), Tcl with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `make
+plots` installs matplotlib from PyPI into `build/plotenv` (the version is pinned in
+`scripts/plot_requirements.txt`). The layout picture in `doc/` is drawn by
 `layout/comparator_png.py` with the klayout module of `$PYTHON_EXE`. `signoff` is the project's sign-off:
 only a run that ends in SIGNOFF PASS is signed off. While any row or part is open, a full run ends in
 SIGNOFF OPEN and prints what is open from `signoff/pending`.
@@ -115,16 +131,25 @@ SIGNOFF OPEN and prints what is open from `signoff/pending`.
 | `make cal-sweep` | cal at typical at eleven mismatches from -1.5 to +1.5 pF, recorded in `doc/records/cal_sweep.md`, failures too |
 | `make cases` | the search rerun by START after the mismatch moves from +1.5 to -0.6 pF, and a 1 fF mismatch, recorded in `doc/records/cases.md` |
 | `make crossings` | each block's shortest bench at five crossings of the supply, temperature and process ranges, recorded in `doc/records/crossings.md` |
+| `make dnl` | the model's fine trim at every code and corner, from the ladder and charge benches run there: DNL and INL in `doc/records/dnl.md` and `doc/records/dnl/`, and `doc/fine_dnl.png` |
+| `make sweep` | 200 mismatches from -1.5 to +1.5 pF and four outside the range through the model at each corner, with seeded comparator offsets and decision noise, recorded in `doc/records/sweep.md` and `doc/records/sweep/` |
+| `make plots` | the datasheet's plots in `doc/`: OUT through the calibration of `make cal`, the fine DNL, the residual sweep and the comparator's layout |
 | `make test` | the step script's tests, the SAR logic's d_cosim test, then `signoff run` on every configuration in `signoff/`, side by side |
 | `.ci/run` | installs the packages, runs `make test` with an empty HOME and prints `signoff/pending` |
 
-The three recorded targets are outside CI, which has no time for them. Each writes its record through
-`scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim` judged. On
+The recorded targets are outside CI, which has no time for them. The three transistor ones write their
+records through `scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim`
+judged, and the two model ones through `scripts/model_records.tcl`, with the command, the date, each
+corner's parameters and any corner that failed. On
 2026-12-23 (schematic with the extracted comparator) all eleven runs of `make cal-sweep` completed with
 residuals of -0.197 to -0.074 fF in 19 cycles; `make cases` reran the search from START in 20 edges to a
 residual of -0.139 fF and trimmed the 1 fF mismatch to -0.040 fF; and `make cal` on a clean clone with
 an empty HOME exited 0 with a residual of -0.115 fF in 19 cycles (15 minutes, with other runs sharing the
-machine).
+machine). `make dnl` (model, schematic of the fine block) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
+0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from
+the schematic with the extracted comparator) ended every search in 19 cycles and raised SAT at all four
+values outside the range, but left 25, 28 and 46 of the 200 residuals outside ±1 fF at tt, ss_cold and
+ff_hot with the decision noise, and 1, 0 and 17 without it (datasheet, "Residual spread").
 
 ## Layout of the project
 
@@ -132,10 +157,12 @@ machine).
 |---|---|
 | `spice/` | one block a file: chargeamp, coarse, fine, comparator, phases, and the top level wicaptrim |
 | `layout/` | the comparator's Magic script and the KLayout script that draws its picture |
-| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights), the MEMS models and the time-step guard |
-| `rtl/`, `sim/` | the SAR logic, its d_cosim wrapper and its test deck |
-| `scripts/` | the step measurement (`steps.tcl`) that the cal, retrim and span benches run on their waveforms, and the record writer |
+| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights, and the model's charge and ladder benches), the MEMS models and the time-step guard |
+| `rtl/`, `sim/` | the SAR logic, its d_cosim wrapper and test deck, the SAR bench around the model, the reset test and their runner |
+| `model/` | the real-number model of the channel, the runs that the model bench and the records make of it, and the model bench (`model.tcl`) |
+| `flow/` | the OpenROAD configuration, SDC and script of the SAR logic |
+| `scripts/` | the step measurement (`steps.tcl`) that the cal, retrim and span benches run on their waveforms, the record writers and the plot script |
 | `tests/` | the step script's tests and their inputs, and the planted faults (`tests/faults/`) |
 | `signoff/` | the two sign-off configurations (the channel and the drawn comparator), the locked limits and the list of open items |
-| `sweeps/` | configurations outside CI for the crossings and the extra whole-channel cases |
+| `sweeps/` | configurations outside CI for the crossings, the extra whole-channel cases and the model's parameters |
 | `doc/` | the datasheet, the design review, the design failures and the records of the sweeps |
