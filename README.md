@@ -110,7 +110,9 @@ stands in both. The START rerun and the 1 fF case are recorded by `make cases` i
 The whole of `.ci/run` took 33 min 56 s on 8 cores in the run named above: 27.9 minutes of spec runs, then
 5.9 minutes of fault runs, with `make cal` and `make plots` sharing the machine for its first 9 minutes
 and up to three block and cal runs of a scratch copy for its last 12. The machine was saturated throughout, so the time follows the total CPU of the runs; it is
-over the 30 minutes that CI aims at, which is listed as open (`ci_time`).
+over the 30 minutes that CI aims at. A second clean-clone run with an empty HOME, of the commit that
+added these figures (docs and pending only), on an otherwise idle machine, ended the same way (exit 0,
+SIGNOFF PASS and SIGNOFF OPEN, five faults caught) in 29 min 27 s, within the 30 minutes.
 
 ## Using it
 
