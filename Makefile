@@ -11,7 +11,7 @@ SAR_SOURCES := $(ROOT)/rtl/wicaptrim_sar.sv
 COSIM_WRAPPER := $(ROOT)/sim/sar_cosim.v
 COSIM_LIB := $(BUILD)/sim/sar_cosim.so
 
-.PHONY: all cosim cosim-test test-scripts test signoff cal cal-sweep cases crossings layout weights dnl sweep plots clean
+.PHONY: all cosim cosim-test test-scripts test signoff cal cal-sweep cases crossings layout weights dnl sweep noise-budget plots clean
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
@@ -40,6 +40,9 @@ cosim-test: $(COSIM_LIB)
 # Step measurement script
 test-scripts:
 	$(TCLSH) $(ROOT)/tests/steps.test
+	$(TCLSH) $(ROOT)/tests/model_records.test
+	$(TCLSH) $(ROOT)/tests/noise_check.test
+	$(TCLSH) $(ROOT)/tests/noise_budget.test
 
 # Channel calibrating at typical, +0.6 pF
 # signoff sim exits non-zero on any missed row, so the job is judged on the run itself: it
@@ -102,10 +105,14 @@ crossings: $(COSIM_LIB) layout
 
 # Records of the model outside CI, each corner's parameters from its own block benches
 # dnl: the fine trim's 1024 codes, into doc/records/dnl.md and doc/records/dnl/
-# sweep: 200 mismatches and four outside the range, into doc/records/sweep.md and doc/records/sweep/
+# sweep: 2000 mismatches and four outside the range, twice, into doc/records/sweep.md and doc/records/sweep/
 # Both fail after writing the record when a corner could not be run.
 MODEL_CORNERS := tt ss_cold ff_hot
 OFFSET_SAMPLES ?= 30
+NOISE_CHECK ?= doc/records/noise_check.txt
+SWEEP_RECORD ?= doc/records/sweep.md
+SWEEP_TABLES ?= doc/records/sweep
+SWEEP_PLOT_SEEDS := 11_1
 
 dnl:
 	rm -rf $(BUILD)/dnl && mkdir -p $(BUILD)/dnl
@@ -118,16 +125,49 @@ dnl:
 	$(MAKE) -C $(ROOT) $(PLOTENV)/.installed
 	cd $(ROOT) && $(PLOTENV)/bin/python scripts/plots.py $(foreach c,$(MODEL_CORNERS),--dnl $(c)=doc/records/dnl/$(c).txt)
 
+# The noise check's record and the previous sweep record are read first, so a missing one fails
+# before the hour of runs. Three cores: the offset samples of the three corners side by side, then
+# each corner's parameters on two. signoff sim judges no offset row at ff_hot, so its exit status is
+# ignored and the record script fails on any sample that gave no offset.
 sweep: $(COSIM_LIB) layout
-	rm -rf $(BUILD)/sweep && mkdir -p $(BUILD)/sweep
+	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl inputs $(SWEEP_RECORD) $(NOISE_CHECK)
+	rm -rf $(addprefix $(BUILD)/sweep/,$(MODEL_CORNERS)) $(BUILD)/sweep/*.log && mkdir -p $(BUILD)/sweep
 	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
-	  { $(SIGNOFF) sim sweeps/model.toml model_params --corner $$corner --samples 0 --out build/sweep/$$corner/params \
-	    > build/sweep/$$corner.params.log 2>&1 || true; } & \
-	  { $(SIGNOFF) sim signoff/wicaptrim.toml cmp_offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 1 \
+	  { $(SIGNOFF) sim signoff/comparator.toml cmp_offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 1 \
 	    --out build/sweep/$$corner/offsets > build/sweep/$$corner.offsets.log 2>&1 || true; } & \
 	done; wait
-	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl sweep doc/records/sweep.md doc/records/sweep "make sweep" \
+	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim sweeps/model.toml model_params --corner $$corner --samples 0 --out build/sweep/$$corner/params \
+	    > build/sweep/$$corner.params.log 2>&1 || true; \
+	done
+	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl sweep $(SWEEP_RECORD) $(SWEEP_TABLES) "make sweep" \
+	  $(NOISE_CHECK) $(OFFSET_SAMPLES) \
 	  $(foreach c,$(MODEL_CORNERS),$(c)=build/sweep/$(c)/params/spec/model_params/$(c)=build/sweep/$(c)/offsets)
+
+# Noise budget of one decision at each corner, from the noise bench, into doc/records/noise_budget.md
+noise-budget: layout
+	rm -rf $(BUILD)/noise-budget && mkdir -p $(BUILD)/noise-budget
+	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
+	  { $(SIGNOFF) sim signoff/wicaptrim.toml noise --corner $$corner --samples 0 --out build/noise-budget/$$corner \
+	    > build/noise-budget/$$corner.log 2>&1 || true; } & \
+	done; wait
+	cd $(ROOT) && $(TCLSH) scripts/noise_budget.tcl record doc/records/noise_budget.md "make noise-budget" \
+	  $(foreach c,$(MODEL_CORNERS),$(c)=build/noise-budget/$(c)/spec/noise/$(c))
+
+# Decision noise checked on transistors at typical, outside CI, into doc/records/noise_check.md and
+# doc/records/noise_check.txt. ESTIMATE_AF=X takes the estimate by hand in place of scripts/noise_budget.tcl.
+# The record is written first, then the target fails when the check missed or a run failed.
+.PHONY: noise-check
+ESTIMATE_AF ?=
+NOISE_CHECK_COMMAND := make noise-check$(if $(ESTIMATE_AF), ESTIMATE_AF=$(ESTIMATE_AF))
+
+noise-check: layout
+	rm -rf $(BUILD)/noise-check $(BUILD)/noise-check.log
+	cd $(ROOT) && { NOISE_CHECK_ESTIMATE_AF=$(ESTIMATE_AF) $(SIGNOFF) sim sweeps/noise_check.toml noise_check \
+	  --corner tt --samples 0 --out build/noise-check || true; } 2>&1 | tee $(BUILD)/noise-check.log
+	mkdir -p $(BUILD)/noise-check && cp $(BUILD)/noise-check.log $(BUILD)/noise-check/sim.log
+	cd $(ROOT) && $(TCLSH) scripts/noise_check.tcl record build/noise-check doc/records/noise_check.md \
+	  doc/records/noise_check.txt "$(NOISE_CHECK_COMMAND)"
 
 # Datasheet plots, drawn with matplotlib from the project's own virtual environment
 # The calibration waveform is the one that make cal leaves in build/cal.
@@ -147,7 +187,7 @@ $(CAL_WAVE):
 plots: $(PLOTENV)/.installed $(BUILD)/layout/comparator.gds $(CAL_WAVE)
 	cd $(ROOT) && $(PLOTENV)/bin/python scripts/plots.py --cal $(CAL_WAVE) \
 	  $(foreach c,$(MODEL_CORNERS),--dnl $(c)=doc/records/dnl/$(c).txt) \
-	  $(foreach c,$(MODEL_CORNERS),--sweep $(c)=doc/records/sweep/$(c).txt)
+	  $(foreach c,$(MODEL_CORNERS),--sweep $(c)=doc/records/sweep/$(c)_seeds_$(SWEEP_PLOT_SEEDS).txt)
 	cd $(ROOT) && $(PYTHON_EXE) layout/comparator_png.py
 
 # Comparator layout from the kit's devices and cells, into build/layout

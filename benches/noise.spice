@@ -1,4 +1,4 @@
-* noise: input-referred noise of one decision, estimated from .noise in reset and in sense
+* noise: one decision's input-referred noise, source by source, from .noise in reset and in sense
 
 .include ../spice/chargeamp.spice
 .include ../spice/coarse.spice
@@ -7,24 +7,36 @@
 .include ../spice/phases.spice
 .include mems.spice
 
-* ckdc sets CLK for the operating point: 1 holds the channel in sense, 0 in reset
+* ckdc sets CLK for the operating point: 1 holds the channel in sense, 0 in reset.
+* run=1 clocks the channel instead, for the test cycles that give the gain.
 .param ckdc=0
+.param run=0
 .param dcpf=0
+
+* frozen-charge weights, set before the reset run from the sense run's figures
+.param out_per_in=40
 
 * supply and bias as plain dc, so that every operating point is taken at full supply
 vsup vsup 0 dc {vdd}
 rsup vsup VDD 1
-ibias 0 IBIAS dc 10u
+* bias current as a copy of a voltage-defined one
+* In optran a plain current source ends at an arbitrary fraction of its value
+* (half of it at 3.5 us with a 1 us ramp, none at 2 us), which left the sense
+* operating point at half bias. A controlled copy ramps with the voltage sources.
+vbiasref biasref 0 dc 1
+rbiasref biasref 0 100k noisy=0
+fbias 0 IBIAS vbiasref -1
 
 * clock held at ckdc, 50 Ohm
-* In sense, IN, the held VCM and the comparator's hold node have no DC path, so
-* the sense operating point is the end of a transient from power-up (optran).
-* cramp slows CLK to a 3 us rise, so that transient spends its first 2 us in
-* reset and then opens the switches as a real cycle does.
-vclk clks 0 dc {ckdc*vdd}
+* cramp slows CLK to a 3 us rise for the sense operating point's transient, which
+* then spends its first 2 us in reset. With run=1 the clock runs at 1 MHz from 1 us
+* and cramp is a plain pin load.
+vclk clks clkrun dc {ckdc*vdd}
+vrun clkrun 0 pulse(0 {run*vdd} 1u 2n 2n 498n 1u)
 rclk clks CLK 50
-cramp CLK 0 60n
+cramp CLK 0 {run > 0.5 ? 10f : 60n}
 xph VDD 0 CLK PHR PHRB PHX STB SCK phases
+.include step_guard.spice
 
 * SIGN flop held in reset
 vrst rsts 0 dc 0
@@ -58,7 +70,9 @@ vinj gate IN dc 0 ac 0
 iinj 0 IN dc 0 ac 0
 
 * loads on IN: sensor and pad, coarse array, fine ladder's Coff
-xsensor EXP EXN IN low 0 mems dcpf={dcpf}
+* The test capacitor adds 10 fF to the positive half in the second clocked cycle.
+vtest test 0 pwl(0 0 1.7u 0 1.702u {run} 2.7u {run} 2.702u 0)
+xsensor EXP EXN IN test 0 mems dcpf={dcpf}
 xcoarse VDD 0 PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN coarse
 xfine VDD 0 PHX F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 IN fine
 
@@ -69,42 +83,44 @@ xcmp VDD 0 IBCMP OUT PHR PHRB STB CMP comparator
 CwIN IN 0 50f
 CwOUT OUT 0 20f
 
+* DC paths for the sense operating point, 1 TOhm each (a corner near 1 Hz across
+* the 160 fF feedback capacitor). Without them IN, the held VCM and the hold node
+* float in sense, and their DC levels come from leakage, which leaves the pair
+* unbalanced and OUT far from its reset level. With them the sense operating
+* point is that of a cycle near balance.
+rdcfb IN OUT 1T
+rdcvcm xamp.VCM xamp.vcmt 1T
+rdchold xcmp.hold OUT 1T
+
+* Frozen charge, referred to OUT. When the reset opens, IN keeps its charge, which is
+* IN against VCM over the whole input capacitance less what the plates behind that
+* capacitance carry; the hold has kept OUT td earlier, and its switch's own noise.
+* The weights are the nominal capacitors over the nominal 6.8 pF at IN.
+bfrozen frozen 0 v = {out_per_in}*(v(xamp.VCM) - v(IN)
++ + (50f*v(xcoarse.p0) + 100f*v(xcoarse.p1) + 200f*v(xcoarse.p2) + 400f*v(xcoarse.p3)
++ + 800f*v(xcoarse.p4) + 1.6p*v(xcoarse.p5) + 240f*v(xfine.n9)
++ + 1p*v(xsensor.ep) + 1p*v(xsensor.en))/6.8p) + v(OUT) - v(xcmp.hold)
+
 .control
 set num_threads=1
+set filetype=binary
 
-* ngspice has no periodic noise analysis, so one decision is estimated from
-* two .noise runs. Reset part: the noise of IN against the held VCM, which the
-* reset's opening freezes. Sense part: the noise on OUT at the strobe. Both are
-* integrated from 1 kHz to 10 GHz and added as uncorrelated.
-* Left out: the hold's double sampling, which removes much of the flicker
-* noise below the clock rate (so the estimate errs high); the correlation
-* between the hold sample and the strobe sample of OUT; and the hold
-* capacitor's own kT/C, about 30 aF.
-
-* reset: plain DC operating point
-alterparam ckdc=0
-reset
-optran 1 1 1 5n 3.5u 0
-op
-let vdd_op = v(vsup)
-let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
-let state_ok = (v(PHR) gt 0.9*vdd_op) and (v(PHX) lt 0.1*vdd_op) and (vcm_error lt 5m)
-if state_ok = 0
-  echo "reset: operating point not in reset, no figures"
-  quit
-end
-noise v(IN, xamp.VCM) vinj dec 20 1k 10g
-let dv_reset = onoise_total
-set dv_reset = "$&dv_reset"
-
-* sense: the operating point is the end of a transient that passes through a
-* reset, since IN, VCM and the comparator's hold node have no DC path in sense.
-* The supplies ramp over its first 1 us, as in the stab bench.
+* Sense run first, since the frozen charge's weight comes from its gains. The logic
+* and the latch keep a plain operating point from converging, so it is the end of a
+* transient that ramps the supplies over 1 us and passes through a reset. Its steps
+* stay at 1 ns, because a longer trial step across the phases' switching cascade can
+* end in a NaN iterate.
 alterparam ckdc=1
 reset
-optran 0 0 0 5n 3.5u 1u
+setplot const
+let vdd_op = 0
+optran 0 0 0 1n 3.5u 1u
 op
 let vdd_op = v(vsup)
+if vdd_op < 0.5
+  echo "sense: no operating point, no figures"
+  quit
+end
 let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
 let state_ok = (v(PHR) lt 0.1*vdd_op) and (v(PHX) gt 0.9*vdd_op) and (vcm_error lt 5m)
 if state_ok = 0
@@ -112,7 +128,13 @@ if state_ok = 0
   quit
 end
 let excitation = v(xcoarse.VEXH) - v(xcoarse.VEXL)
+let out_offset = v(OUT) - v(xcmp.hold)
+let pair_gm = @n.xamp.xm2.nsg13_lv_pmos[gm]
+let pair_current = @n.xamp.xm2.nsg13_lv_pmos[ids]
 set excitation = "$&excitation"
+set out_offset = "$&out_offset"
+set pair_gm = "$&pair_gm"
+set pair_current = "$&pair_current"
 
 * charge gain: 1 A into IN, OUT at 10 kHz, where the loop gain is flat
 alter vinj acmag=0
@@ -122,28 +144,92 @@ meas ac out_per_amp find vm(OUT) at=10k
 let charge_gain = out_per_amp*2*pi*10k
 set charge_gain = "$&charge_gain"
 
-* Cin: 1 V in series with the gate moves OUT by Cin/Cf times the same
-* finite-gain factor as the charge gain, so the ratio of the two is Cin
+* 1 V in series with the gate moves OUT by the input over the feedback capacitance
+* (out_per_volt); the preamp's output follows OUT by its own gain. The closed
+* loop's -3 dB frequency gives the sense time constant.
 alter iinj acmag=0
 alter vinj acmag=1
-ac dec 10 1k 100k
+ac dec 20 1k 1g
 meas ac out_per_volt find vm(OUT) at=10k
+let preamp_diff = mag(v(xcmp.pa) - v(xcmp.pb))
+meas ac preamp_out find preamp_diff at=10k
+let out_3db = out_per_volt/sqrt(2)
+meas ac sense_f3db when vm(OUT)=out_3db fall=1
 set out_per_volt = "$&out_per_volt"
+let preamp_gain = preamp_out/out_per_volt
+set preamp_gain = "$&preamp_gain"
+set sense_f3db = "$&sense_f3db"
+
+* The strobe sees OUT through the preamp, whose outputs settle with about 10 ns, so
+* OUT's noise in sense is weighted by the preamp's response against its gain at 10 kHz.
+ac dec 10 1k 10g
+let strobe_weight = (mag(v(xcmp.pa) - v(xcmp.pb))/mag(v(OUT))/$preamp_gain)^2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_strobe.txt strobe_weight
 
 alter vinj acmag=0
-noise v(OUT) vinj dec 20 1k 10g
-let out_sense = onoise_total
+noise v(OUT) vinj dec 10 1k 10g 1
+setplot previous
+write noise_sense.raw
+noise v(xcmp.pa, xcmp.pb) vinj dec 10 1k 10g 1
+setplot previous
+write noise_preamp.raw
 
-* a 1 fF mismatch moves OUT by excitation times charge_gain times 1 fF
-let gain = $excitation*$charge_gain
+* reset run: plain DC operating point
+alterparam ckdc=0
+alterparam out_per_in = $out_per_volt
+reset
+setplot const
+let vdd_op = 0
+optran 1 1 1 5n 3.5u 0
+op
+let vdd_op = v(vsup)
+if vdd_op < 0.5
+  echo "reset: no operating point, no figures"
+  quit
+end
+let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
+let state_ok = (v(PHR) gt 0.9*vdd_op) and (v(PHX) lt 0.1*vdd_op) and (vcm_error lt 5m)
+if state_ok = 0
+  echo "reset: operating point not in reset, no figures"
+  quit
+end
+noise v(frozen) vinj dec 10 1k 10g 1
+setplot previous
+write noise_reset.raw
+
+* test cycles from the reset state: cycle A at 1 us as it is, cycle B at 2 us with
+* 10 fF added; each step is OUT 1 ns before the strobe less OUT when the hold opens
+alterparam run=1
+reset
+tran 2n 2.6u
+meas tran out_hold_a find v(OUT) at=1u
+meas tran out_strobe_a find v(OUT) at=1.499u
+meas tran out_hold_b find v(OUT) at=2u
+meas tran out_strobe_b find v(OUT) at=2.499u
+meas tran reset_delay trig v(CLK) val=0.6 rise=1 targ v(PHR) val=0.6 fall=1
+let step_a = out_strobe_a - out_hold_a
+let step_b = out_strobe_b - out_hold_b
+let gain_cal = abs(step_b - step_a)/10f
+
 let cin = $out_per_volt/$charge_gain
 let cin_pf = cin*1e12
 let charge_gain_v_per_fc = $charge_gain*1e-15
-let gain_mv_per_ff = gain*1e-12
-let reset_noise_af = $dv_reset*cin/$excitation*1e18
-let sense_noise_af = out_sense/gain*1e18
-let input_noise_af = sqrt(reset_noise_af^2 + sense_noise_af^2)
-print cin_pf charge_gain_v_per_fc gain_mv_per_ff reset_noise_af sense_noise_af input_noise_af
-echo "note: input_noise_af is an estimate from .noise, without the double sampling or the correlation of the two samples"
+let charge_gain_cal_v_per_fc = gain_cal/$excitation*1e-15
+let gain_ac_mv_per_ff = $excitation*$charge_gain*1e-12
+let gain_cal_mv_per_ff = gain_cal*1e-12
+let step_a_mv = step_a*1e3
+let out_offset_mv = $out_offset*1e3
+let excitation_v = $excitation
+let preamp_gain = $preamp_gain
+let sense_f3db_hz = $sense_f3db
+let pair_gm_us = $pair_gm*1e6
+let pair_current_ua = $pair_current*1e6
+let frozen_per_in = $out_per_volt
+let frozen_time_ns = (500n - reset_delay)*1e9
+print cin_pf charge_gain_v_per_fc charge_gain_cal_v_per_fc gain_ac_mv_per_ff gain_cal_mv_per_ff step_a_mv out_offset_mv
+print excitation_v preamp_gain sense_f3db_hz pair_gm_us pair_current_ua frozen_per_in frozen_time_ns
+print cin_pf charge_gain_v_per_fc charge_gain_cal_v_per_fc gain_ac_mv_per_ff gain_cal_mv_per_ff step_a_mv out_offset_mv excitation_v preamp_gain sense_f3db_hz pair_gm_us pair_current_ua frozen_per_in frozen_time_ns > noise_figures.txt
 .endc
 .end

@@ -14,7 +14,13 @@
 * supply and bias as plain dc, so that every operating point is taken at full supply
 vsup vsup 0 dc {vdd}
 rsup vsup VDD 1
-ibias 0 IBIAS dc 10u
+* bias current as a copy of a voltage-defined one
+* In optran a plain current source ends at an arbitrary fraction of its value
+* (half of it at 3.5 us with a 1 us ramp), which left the sense operating point at
+* half bias. A controlled copy ramps with the voltage sources.
+vbiasref biasref 0 dc 1
+rbiasref biasref 0 100k noisy=0
+fbias 0 IBIAS vbiasref -1
 
 * clock held at ckdc, 50 Ohm
 * In sense, IN, the held VCM and the comparator's hold node have no DC path, so
@@ -83,10 +89,12 @@ foreach mode 1 0
   * optran 0 0 0 skips the DC solution, which has no answer in sense; every
   * analysis below repeats the 3.5 us transient for its own operating point.
   * The supplies ramp over its first 1 us: from a full-supply step at zero time
-  * the transient stopped at ss with 1.32 V and -40 C.
+  * the transient stopped at ss with 1.32 V and -40 C. Its steps stay at 1 ns,
+  * because a longer trial step across the phases' switching cascade can end in
+  * a NaN iterate.
   if $mode = 1
     set label = sense
-    optran 0 0 0 5n 3.5u 1u
+    optran 0 0 0 1n 3.5u 1u
   else
     set label = reset
     optran 1 1 1 5n 3.5u 0

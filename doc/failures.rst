@@ -305,12 +305,55 @@ parameter instead of appending a second one. The same run then gives -0.161 fF (
 
 Charge gain of the noise bench
 ------------------------------
-The model takes its feedback capacitance from the noise bench's AC charge gain, 4.30 mV per fC at tt
-(232.8 fF), which is flat from 1 to 100 kHz. The test cycle of the cal bench at the same corner moves OUT by
-41.7 mV for 8 fC (5.21 mV per fC, 192 fF). The two differ because the noise bench's sense operating point,
-the end of a transient through a slow clock edge, leaves OUT about 0.22 V above its reset level, where the
-output stage has less gain, while in a cal cycle OUT moves only a few millivolts. A transient copy of that
-operating point's path stopped with "timestep too small" at 2.63 us, so the point was not moved. The
-model's residual depends on this gain only through the comparator's trip point (0.125 mV at tt, 0.03 fF
-either way), but the sense part of the noise estimate is referred by the same gain and so reads high by up
-to about 20 %.
+The model took its feedback capacitance from the noise bench's AC charge gain, 4.30 mV per fC at tt
+(232.8 fF), while the test cycle of the cal bench at the same corner moved OUT by 5.21 mV per fC (192 fF).
+The noise bench's sense operating point left OUT about 0.22 V above its reset level, and the input pair at
+6.5 uA a side instead of 12 uA. The cause is ngspice's optran: at the end of its transient a plain current
+source stands at an arbitrary fraction of its value (half of it at 3.5 us with a 1 us ramp, none at 2 us,
+all of it at 3 us, in a deck of one current source and one resistor), so the channel's bias was at half
+current and OUT was not in regulation. The stab bench took its sense margin at the same operating point.
+Both benches now take the bias current as an F-source copy of the current in a voltage source and a 100
+kOhm resistor (noiseless), which ramps as the voltage sources do. The sense point then has the pair at
+12.0 uA, OUT 3.6 mV from the held level, and an AC gain of 4.19 mV/fF against 4.14 mV/fF from a transient
+test cycle in the same deck (noise, tt, schematic with the extracted comparator). The model now takes the
+test cycle's gain. The sense phase margin at tt moved from 114.5 degrees at half bias to 110.9 degrees
+with the amplifier of that time (stab, tt).
+
+Noise estimate counted charge that is not frozen
+------------------------------------------------
+The first noise estimate integrated V(IN) minus V(VCM) in reset times the input capacitance, and OUT in
+sense, and added the two in power. Three things were wrong with it. Noise on the excitation rails, the
+electrodes and the ladder moves IN through the capacitors without moving any charge onto IN, yet counted
+as frozen charge. Slow noise sits in both samples of a decision and cancels, which the sum ignored. And
+the bias noise of the bench's own reference resistor reached the amplifier once the bias became a copy of
+it. The reset part now integrates the charge that the reset's opening freezes (IN against VCM over the
+input capacitance, less what the plates and electrodes carry behind it, plus the hold switch's own
+noise), each source's two parts are combined with the double-sampling cross term, the reference resistor
+is noiseless, and the strobe sees OUT through the preamp's 10 ns response. On the amplifier of that time
+the estimate at tt fell from 891 aF to 605 aF before the strobe weighting (noise, schematic with the
+extracted comparator).
+
+Mirror degeneration raised the noise
+------------------------------------
+To cut the PMOS mirror's share, its two devices were given 100 kOhm rppd source resistors (0.2 V at
+2 uA), with the cascode bias string lengthened by the same drop. The mirror's own share fell from 189 to
+66 aF, but the estimate at tt rose from 552 to 610 aF: with about 10 uS of effective transconductance the
+mirror's pole fell near 6 MHz, so the common noise of the sink bias line (its reference and replica
+devices, 206 and 168 aF) was no longer cancelled at OUT. The degeneration was not taken in. The mirror's
+share is cut by its current instead (2 uA).
+
+Rail capacitors raised the noise
+--------------------------------
+4 pF of MIM on each excitation rail cut the rails' share of the estimate at tt from 143 to 123 aF, but the
+reset part of the pair and the sinks above 10 MHz rose (154 to 173 aF and 114 to 131 aF), and the estimate
+went from 552 to 560 aF. The capacitors were not taken in.
+
+Larger VCM hold capacitor slowed the reset
+------------------------------------------
+8 pF in place of the 4 pF VCM hold capacitor cut the held VCM's share at tt from 151 to 81 aF and the
+estimate to 520 to 528 aF at the three corners, but with the 2 uA cascode branch the cal run's IN check
+read 31 uV at tt (limit 12 uV), against 1.9 uV with 4 pF: VCM dips by 0.7 mV in the reset after the SIGN
+decision and recovers over 200 ns. Halving the VCM string's units (12.6 kOhm at the tap, 20 uA) to restore
+the time constant still read 19 uV at tt and 29 uV at ss_cold (cal at +0.6 pF, schematic with the
+extracted comparator). The hold capacitor stays at 4 pF. The same 8 pF with the old 6 uA branch read
+10.4 uV and met the VCM drift row at tt (5.9 uV), which a later change of the branch could use.

@@ -264,11 +264,21 @@ proc model::block_parameters {} {
     return $arguments
 }
 
-# Noise bench: charge gain and decision noise; comparator bench: its trip point at this corner
+# Noise bench: the cal cycle's charge gain and the decision noise from the spectra; comparator
+# bench: its trip point at this corner
 proc model::channel_parameters {} {
+    variable root
+    variable work
     set noise [figures noise]
-    set gain [figure $noise noise charge_gain_v_per_fc]
-    set arguments [list +c_fb_ff=[expr {1.0 / $gain}] +noise_af=[figure $noise noise input_noise_af]]
+    set gain [figure $noise noise charge_gain_cal_v_per_fc]
+    if {[catch {exec tclsh [file join $root scripts noise_budget.tcl] bench [file join $work noise] 2>@1} budget]} {
+        fail "noise_budget.tcl: $budget"
+    }
+    if {![regexp -line {^input_noise_af = (\S+)$} $budget -> decision_noise]
+        || ![string is double -strict $decision_noise]} {
+        fail "noise_budget.tcl printed no input_noise_af"
+    }
+    set arguments [list +c_fb_ff=[expr {1.0 / $gain}] +noise_af=$decision_noise]
     set comparator [figures cmp_offset]
     lappend arguments +trip_mv=[figure $comparator cmp_offset offset_mv]
     return $arguments

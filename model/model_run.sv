@@ -110,28 +110,38 @@ module model_run;
         $display("inl_worst_lsb = %.6f", inl_worst);
     endtask
 
-    // Mismatch sweep: +count values from +from_pf to +to_pf, each with its own comparator offset
-    // about the nominal trip point, then values outside the trim's range, which must raise SAT
+    // Mismatch sweep: +count values from +from_pf to +to_pf, each with its own comparator trip point
+    // drawn about +offset_mean_mv with +offset_sigma_mv, then values outside the trim's range, which
+    // must raise SAT. One row per value goes into the file named by +table.
     task automatic run_sweep();
         int count = 200;
-        real from_pf = -1.5, to_pf = 1.5, sigma_mv = 0.0, nominal_mv;
+        real from_pf = -1.5, to_pf = 1.5, mean_mv, sigma_mv;
         real outside [4] = '{-5.0, -4.0, 4.0, 5.0};
-        int cycles;
+        string path;
+        int file, cycles;
         void'($value$plusargs("count=%d", count));
         void'($value$plusargs("from_pf=%f", from_pf));
         void'($value$plusargs("to_pf=%f", to_pf));
-        void'($value$plusargs("offset_sigma_mv=%f", sigma_mv));
         void'($value$plusargs("offset_seed=%d", offset_seed));
-        nominal_mv = channel.trip_mv;
-        $display("# index mismatch_pf trip_mv residual_ff cycles sat sign coarse fine");
+        if (!$value$plusargs("offset_mean_mv=%f", mean_mv) || !$value$plusargs("offset_sigma_mv=%f", sigma_mv))
+            $fatal(1, "model_run: sweep needs +offset_mean_mv and +offset_sigma_mv");
+        if (!$value$plusargs("table=%s", path)) $fatal(1, "model_run: sweep needs +table=FILE");
+        if (count < 2) $fatal(1, "model_run: sweep needs +count of 2 or more");
+        file = $fopen(path, "w");
+        if (file == 0) $fatal(1, "model_run: cannot write %s", path);
+
+        // Short rows keep the committed tables small
+        $fdisplay(file, "# mismatch_pf trip_mv residual_ff cycles sat");
         for (int index = 0; index < count + 4; index++) begin
+            if (index == count) $fdisplay(file, "# outside the range");
             mismatch_pf = (index < count) ? from_pf + (to_pf - from_pf) * index / (count - 1)
                                           : outside[index - count];
-            channel.trip_mv = nominal_mv + sigma_mv * offset_draw();
+            channel.trip_mv = mean_mv + sigma_mv * offset_draw();
             search(cycles);
-            $display("%0s %0d %.6f %.6f %.6f %0d %0d %0d %0d %0d", (index < count) ? "value" : "outside",
-                     index, mismatch_pf, channel.trip_mv, net_ff, cycles, sat, sign, coarse, fine);
+            $fdisplay(file, "%.4f %.2f %.3f %0d %0d", mismatch_pf, channel.trip_mv, net_ff, cycles, sat);
         end
+        $fclose(file);
+        $display("values = %0d", count);
     endtask
 
     initial begin

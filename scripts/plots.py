@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt
 CAL_COLUMNS = "time out phr phx stb test sck rstn done in vcm".split()
 DNL_HEADER = "code fine_ff dnl_lsb inl_lsb".split()
 DNL_CODES = 1024
-SWEEP_FIELDS = "tag index mismatch_pf trip_mv residual_ff cycles sat sign coarse fine".split()
+SWEEP_FIELDS = "mismatch_pf trip_mv residual_ff cycles sat".split()
+SWEEP_OUTSIDE = "# outside the range"
 RESIDUAL_LIMIT_FF = 1.0
 LOGIC_HIGH_V = 1.2
 
@@ -129,24 +130,36 @@ def read_dnl(path):
 
 
 def read_sweep(path):
+    lines = read_lines(path)
+    start = 0
+    while start < len(lines) and lines[start].startswith("#") and lines[start].lstrip("#").split() != SWEEP_FIELDS:
+        start += 1
+    header = lines[start].lstrip("#").split() if start < len(lines) else []
+    if header != SWEEP_FIELDS:
+        raise InputError(f"{path}:{start + 1}: columns are '{' '.join(header)}', expected '{' '.join(SWEEP_FIELDS)}'")
+
     points = {"mismatch_pf": [], "residual_ff": []}
-    for line_number, line in enumerate(read_lines(path), 1):
-        fields = line.split()
-        if not fields or fields[0] not in ("value", "outside"):
+    outside = False
+    for line_number, line in enumerate(lines[start + 1:], start + 2):
+        if line.strip() == SWEEP_OUTSIDE:
+            outside = True
             continue
+        fields = line.split()
         where = f"{path}:{line_number}"
         if len(fields) != len(SWEEP_FIELDS):
             raise InputError(f"{where}: {len(fields)} fields, expected {len(SWEEP_FIELDS)}")
         record = dict(zip(SWEEP_FIELDS, fields))
-        for name in ("index", "cycles", "sat", "sign", "coarse", "fine"):
+        for name in ("cycles", "sat"):
             integer(record[name], where)
         values = {name: number(record[name], where) for name in ("mismatch_pf", "trip_mv", "residual_ff")}
-        if record["tag"] == "value":
+        if not outside:
             points["mismatch_pf"].append(values["mismatch_pf"])
             points["residual_ff"].append(values["residual_ff"])
 
     if not points["mismatch_pf"]:
-        raise InputError(f"{path}: no 'value' lines")
+        raise InputError(f"{path}: no values in range")
+    if not outside:
+        raise InputError(f"{path}: no '{SWEEP_OUTSIDE}' line, the table is cut short")
     return points
 
 
@@ -227,8 +240,9 @@ def plot_sweep(sweeps, out_dir):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, layout="constrained")
     markers = "osD^v<>"
     for index, (corner, points) in enumerate(sweeps):
+        size = 3 if len(points["mismatch_pf"]) <= 500 else 1.5
         axes.plot(points["mismatch_pf"], points["residual_ff"], linestyle="none", marker=markers[index % len(markers)],
-                  markersize=3, markerfacecolor="none", markeredgewidth=0.8, label=corner)
+                  markersize=size, markerfacecolor="none", markeredgewidth=0.6, label=corner)
 
     for limit in (-RESIDUAL_LIMIT_FF, RESIDUAL_LIMIT_FF):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8,
