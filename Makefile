@@ -125,21 +125,28 @@ dnl:
 	$(MAKE) -C $(ROOT) $(PLOTENV)/.installed
 	cd $(ROOT) && $(PLOTENV)/bin/python scripts/plots.py $(foreach c,$(MODEL_CORNERS),--dnl $(c)=doc/records/dnl/$(c).txt)
 
-# The noise check's record and the previous sweep record are read first, so a missing one fails
-# before the hour of runs. Three cores: the offset samples of the three corners side by side, then
-# each corner's parameters on two. signoff sim judges no offset row at ff_hot, so its exit status is
-# ignored and the record script fails on any sample that gave no offset.
-sweep: $(COSIM_LIB) layout
-	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl inputs $(SWEEP_RECORD) $(NOISE_CHECK)
-	rm -rf $(addprefix $(BUILD)/sweep/,$(MODEL_CORNERS)) $(BUILD)/sweep/*.log && mkdir -p $(BUILD)/sweep
+# The noise check's record and the previous sweep record are read before the parameter runs, so a
+# missing one fails early. The comparator's offset samples depend on the comparator alone, so they
+# are rerun only when one of its inputs changes; signoff sim judges no offset row at ff_hot, so its
+# exit status is ignored and the record script fails on any sample that gave no offset.
+OFFSET_INPUTS := spice/comparator.spice spice/phases.spice benches/cmp_offset.spice layout/comparator.tcl \
+  signoff/comparator.toml signoff/comparator.limits.toml
+
+$(BUILD)/sweep/offsets.done: $(addprefix $(ROOT)/,$(OFFSET_INPUTS)) | layout
+	rm -rf $(foreach c,$(MODEL_CORNERS),$(BUILD)/sweep/$(c)/offsets) $@ && mkdir -p $(BUILD)/sweep
 	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
 	  { $(SIGNOFF) sim signoff/comparator.toml cmp_offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 1 \
 	    --out build/sweep/$$corner/offsets > build/sweep/$$corner.offsets.log 2>&1 || true; } & \
 	done; wait
+	touch $@
+
+sweep: $(COSIM_LIB) layout $(BUILD)/sweep/offsets.done
+	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl inputs $(SWEEP_RECORD) $(NOISE_CHECK)
+	rm -rf $(foreach c,$(MODEL_CORNERS),$(BUILD)/sweep/$(c)/params) $(BUILD)/sweep/*.params.log
 	cd $(ROOT) && for corner in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim sweeps/model.toml model_params --corner $$corner --samples 0 --out build/sweep/$$corner/params \
-	    > build/sweep/$$corner.params.log 2>&1 || true; \
-	done
+	  { $(SIGNOFF) sim sweeps/model.toml model_params --corner $$corner --samples 0 --out build/sweep/$$corner/params \
+	    > build/sweep/$$corner.params.log 2>&1 || true; } & \
+	done; wait
 	cd $(ROOT) && $(TCLSH) scripts/model_records.tcl sweep $(SWEEP_RECORD) $(SWEEP_TABLES) "make sweep" \
 	  $(NOISE_CHECK) $(OFFSET_SAMPLES) \
 	  $(foreach c,$(MODEL_CORNERS),$(c)=build/sweep/$(c)/params/spec/model_params/$(c)=build/sweep/$(c)/offsets)

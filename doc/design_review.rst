@@ -414,3 +414,70 @@ Checked and passed in the copy: the lowest OUT of the span bench (0.284, 0.342 a
 and ff_hot), residuals of -0.087 to -0.310 fF, 19 cycles, 198 uA at tt, IN settling of 0.8 to 3.2 uV,
 phase margin, the fine span and step, CMP held between strobes, and the tail headroom of the amplifier
 and the comparator's preamp at ss_cold. The comparator's offset samples were not run.
+
+Review of the quieter decision
+------------------------------
+
+The noise bench was rebuilt into a budget source by source (datasheet, "Noise"), and the budget showed
+the folding sinks and the PMOS mirror adding about as much as the input pair. The change that went to
+review cut the cascode branch from 6 to 2 uA by taking the sinks from 18 to 14 uA, and doubled the VCM
+hold capacitor to 8 pF. It was given to a fresh reviewer with the specification and the changed plan
+alone, who worked the cases by hand and ran a copy (signoff sim, schematic with the extracted
+comparator, and small decks of the amplifier alone). The first and fourth rows changed the design: the
+sinks stayed at 18 uA and the pair went to 16 uA a side, which gives the same 2 uA branch, and the hold
+capacitor stayed at 4 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With 14 uA sinks the most current that OUT can source or sink falls from 15.8 to 18.1 uA to
+       9.2 to 9.7 uA, so the 2.5 pC of a SIGN change takes 258 to 331 ns of the reset, and IN misses
+       12 uV before the hold opens: 31 uV at tt, 36 uV at ss_cold, 35 uV at ff_hot and 467 uV at
+       ss devices, 85 C, 1.08 V with slow passives.
+     - Blocks ``in_settle``
+     - Sinks back at 18 uA and the pair at 16 uA a side, so the output's peak current is that of the
+       design before and the branch still carries 2 uA. IN then reads 4.6 uV at ss_cold and +0.6 pF.
+       The crossing still misses in the reset after the SIGN decision (216 uV, 35 uV before the change),
+       which is listed.
+     - Row ``in_settle`` (cal at every corner and mismatch); pending ``crossing_in_settle``.
+   * - The 550 aF aim is not the noise row of the configuration, which asks 330 aF, and kT/C alone on
+       6.8 pF at 0.8 V is about 210 aF a sample.
+     - Minor (stretch row)
+     - None in this change. ``decision_noise`` is a stretch row and stays printed with its figure.
+     - Rows ``input_noise`` and ``decision_noise`` (noise, every corner).
+   * - The span bench takes its lower end with OUT near 0.1 V at ss_cold, below the 0.19 V where the
+       amplifier keeps half its gain.
+     - Degrades ``fine_span`` margin
+     - None in this change. The row ``span_out_min`` stays open with its figure; taking each end as an
+       upward step is a way out.
+     - Row ``span_out_min`` (span, every corner).
+   * - With 8 pF the VCM sample settles with 200 ns against a 490 ns reset, so about 9 % of each cycle's
+       disturbance reaches the next sample, and the VCM drift row reads 20.6 uV at tt and 36 to 39 uV
+       at ff_hot.
+     - Blocks ``vcm_drift`` and ``in_settle``
+     - The hold capacitor stays at 4 pF (design failures, "Larger VCM hold capacitor slowed the reset").
+     - Rows ``vcm_drift`` and ``in_settle``.
+   * - The cross term takes each source's sense and reset transfers as exactly opposite, while their
+       phases differ by a few degrees near 300 kHz; that leaves out a few percent of the amplifier's
+       cancelled part.
+     - Minor
+     - None. The estimate says that it takes the two as opposite, and the transient check measures the
+       decision with no such assumption.
+     - ``make noise-check`` (doc/records/noise_check.md).
+   * - 60 decisions leave the measured scatter with about 9 % of standard error, more than the margin to
+       550 aF.
+     - Minor
+     - The check's record gives its band, and the residual sweep draws the larger of the estimate and the
+       measured scatter.
+     - ``make noise-check`` and ``make sweep``.
+
+Checked and found sound by the reviewer: the phase margin (112.3 degrees at ss_cold and 102.3 degrees at
+ff_hot with the 14 uA sinks), the cascode currents and the poles of the folding nodes and the mirror, the
+frozen-charge output of the noise bench and its gain, which agreed with the transient test cycle within
+0.3 %, the residuals, cycles and supply current of the cal runs, the span and step at ss_cold, and the CI
+time of the cal runs.

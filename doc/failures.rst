@@ -357,3 +357,15 @@ decision and recovers over 200 ns. Halving the VCM string's units (12.6 kOhm at 
 the time constant still read 19 uV at tt and 29 uV at ss_cold (cal at +0.6 pF, schematic with the
 extracted comparator). The hold capacitor stays at 4 pF. The same 8 pF with the old 6 uA branch read
 10.4 uV and met the VCM drift row at tt (5.9 uV), which a later change of the branch could use.
+
+Sinks at 14 uA slowed the reset after a SIGN change
+---------------------------------------------------
+The first way to a 2 uA cascode branch cut the folding sinks from 18 to 14 uA with the pair at 12 uA a
+side. The estimate fell to 525, 511 and 546 aF at tt, ss_cold and ff_hot, but the most current that OUT
+can source or sink fell with the sinks, and the reset after the SIGN decision (2.5 pC on IN) no longer
+settled: the IN check read 20.6 uV at ss_cold and +0.6 pF (limit 12 uV) and 454 uV at ss devices, 85 C,
+1.08 V with slow passives, where the design before read 35 uV (cal, schematic with the extracted
+comparator). Sinks of 16 uA (4 uA branch) still read 67 uV at that crossing. The sinks went back to
+18 uA and the pair went up to 16 uA a side, which leaves the same 2 uA branch: 4.6 uV at ss_cold and
++0.6 pF, 216 uV at the crossing, where only the reset after the SIGN decision misses (the other resets
+read 1.3 to 4.8 uV) and the residual is -0.04 fF.
