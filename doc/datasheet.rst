@@ -226,23 +226,21 @@ with figures that block benches give at the corner it runs at:
      - 240.2 fF
    * - C_fb
      - 160 fF
-     - noise: AC charge gain in sense
-     - 232.8 fF
+     - noise: transient test cycle
+     - CFB_TT
    * - Trip point
      - 0 mV
      - cmp_offset, no mismatch
      - 0.125 mV
    * - Decision noise
      - 300 aF rms
-     - noise: estimate from .noise
-     - 891 aF rms
+     - noise: estimate from .noise, source by source
+     - 516 aF rms
 
 The agreement run uses the corner's nominal trip point and no noise, as the transistor cal has neither.
-C_fb is taken at the noise bench's sense operating point, where OUT sits about 0.22 V above its reset
-level; the cal bench's test cycle shows about 18 % more gain at tt. The model's residual depends on C_fb
-only through the trip point, about 0.03 fF (Design failures, "Charge gain of the noise bench"). The
-channel's own offset before trim (about 1 fF) is not modelled, so the model's fine code ends a few codes
-from the transistors' while the residuals agree.
+C_fb comes from the noise bench's transient test cycle, the same measurement as the cal bench's test
+cycle. The channel's own offset before trim (about 1 fF) is not modelled, so the model's fine code ends a
+few codes from the transistors' while the residuals agree.
 
 .. figure:: fine_dnl.png
    :width: 80 %
@@ -424,6 +422,144 @@ Outside CI, ``make cal-sweep``, ``make cases`` and ``make crossings`` record the
 mismatch range, a search rerun by START, a 1 fF mismatch, and the blocks at the crossings of the supply,
 temperature and process ranges, and ``make dnl`` and ``make sweep`` the model's fine trim at every code
 and the residual over 200 mismatches at each corner (doc/records).
+
+Decision noise
+--------------
+
+Every decision carries the noise of two samples. When the reset opens, IN keeps the charge that the
+amplifier's noise and the held VCM's have put on it at that instant, and the loop carries that charge to
+OUT by the strobe. At the strobe, OUT also carries the noise of the sense phase itself, which the
+comparator sees through its preamp (about 10 ns). Noise slower than the 490 ns between the two samples
+sits in both and cancels. ngspice's devices are silent in a transient, so the noise bench estimates one
+decision from two ``.noise`` runs with every source's spectrum kept. The reset run's output is the frozen
+charge referred to OUT (IN against VCM over the input capacitance, less what the plates, the electrodes and
+Coff carry behind it, plus the hold switch's own noise), and the sense run's is OUT weighted by the preamp's
+response. For each source the two are combined with the double-sampling term
+−2 √(S_sense S_reset) cos(2π f T), which takes the two transfers as opposite in sign. The comparator's own
+devices add their noise at the preamp's output over its gain. The sum is referred to the input by the
+gain of a transient test cycle in the same deck (10 fF added in the second of two clocked cycles). The
+estimate leaves out the StrongARM's own noise and the td between the hold sample and the reset's opening.
+
+The budget at the three corners (``make noise-budget``, doc/records/noise_budget.md, schematic with the
+extracted comparator, in aF rms):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 12 14 12
+
+   * - Corner
+     - Estimate
+     - Sense part
+     - Reset part
+     - Cross term
+     - Preamp
+     - Gamma (pair alone)
+     - Gain (mV/fF)
+   * - tt
+     - 516
+     - 334
+     - 431
+     - −180
+     - 29
+     - 7.20 (3.93)
+     - 4.19
+   * - ss_cold
+     - 498
+     - 319
+     - 422
+     - −180
+     - 22
+     - 6.39 (3.75)
+     - 3.73
+   * - ff_hot
+     - 533
+     - 363
+     - 426
+     - −177
+     - 47
+     - 9.44 (4.06)
+     - 4.59
+
+By contributor at tt, each group adding its parts in power (the cross term removes power):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Contributor
+     - Reset, below 10 MHz
+     - Reset, above
+     - Sense, below 10 MHz
+     - Sense, above
+     - Total
+     - Share
+   * - Input pair
+     - 242
+     - 142
+     - 228
+     - 66
+     - 331
+     - 41 %
+   * - Folding sinks
+     - 168
+     - 101
+     - 152
+     - 54
+     - 248
+     - 23 %
+   * - PMOS mirror
+     - 123
+     - 75
+     - 113
+     - 39
+     - 179
+     - 12 %
+   * - Held VCM
+     - 116
+     - 92
+     - 36
+     - 0
+     - 152
+     - 9 %
+   * - Excitation string and coarse drivers
+     - 97
+     - 50
+     - 86
+     - 30
+     - 142
+     - 8 %
+   * - Tail and bias
+     - 62
+     - 59
+     - 55
+     - 25
+     - 100
+     - 4 %
+   * - Comparator (preamp part 29)
+     - 12
+     - 43
+     - 6
+     - 7
+     - 54
+     - 1 %
+   * - Others (cascodes, reset switch, sensor, ladder, logic)
+     -
+     -
+     -
+     -
+     - 82
+     - 3 %
+
+Both parts behave like kT/C on the 6.6 pF input, so the pair's current does not lower its own share. What
+the amplifier can change is how much its other devices add, expressed as gamma in
+q² τ = γ kT (C_f + C_in)² / g_m over the sense part of the amplifier's devices (τ from the closed loop's
+−3 dB frequency, g_m of one pair device). The pair alone gives about 4. The folding sinks and the PMOS
+mirror sit in weak inversion, so their drain noise goes with their current. With a 12 uA pair, 18 uA sinks
+and a 6 uA cascode branch they added 1.5 and 0.5 times the pair's own share, and the same bench gave
+586 aF at tt (noise bench on a copy with the earlier amplifier, schematic with the extracted comparator). The pair now runs at 16 uA a side with the sinks at 18 uA, which leaves 2 uA in the cascode
+branch and the mirror. The sinks stay at 18 uA because that is the most the output can source or sink,
+which the reset needs after a SIGN change. Changes that were tried and not kept are in the design
+failures (mirror degeneration, rail capacitors, an 8 pF VCM hold capacitor, 14 uA sinks).
 
 Residual spread
 ---------------

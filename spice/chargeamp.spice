@@ -31,26 +31,18 @@ xrcp3 rcp2 rcp3 VSS rppd w=1u l=46u
 xrcp4 rcp3 cp VSS rppd w=1u l=46u
 xmcp VCASP VCASP cp VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* input pair in weak inversion, 16 uA a side for about 340 uS, wells on the
-* common source for headroom. The decision noise is kT/C-like, so the pair's
-* current does not lower its own share; it sets how much of the sinks' current
-* is left for the cascode branch (see below).
-xmtail tail VBP VDD VDD sg13_lv_pmos w=64u l=1u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u
+* input pair in weak inversion, 12 uA a side for 270 uS, wells on the
+* common source for headroom. Little current per side keeps the sinks small,
+* and their output conductance is what limits the gain.
+xmtail tail VBP VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 xm1 f1 VCM tail tail sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
 xm2 f2 GATE tail tail sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
 
-* folding sinks (18 uA) and NMOS cascodes (2 uA)
-* The sinks and the mirror sit in weak inversion, so their drain noise goes with
-* their current. 2 uA through the cascodes keeps the mirror's share small, where
-* 6 uA with a 12 uA pair made the sinks and the mirror 1.5 and 0.5 times the
-* pair's own (noise budget in the datasheet). The sinks stay at 18 uA because
-* that is the most the output can source or sink: at 14 uA the reset after a SIGN
-* change no longer settled at ss_cold. The cascodes keep the replica's
-* 0.25 uA/um, so the sinks still get 0.12 V at ss_cold.
+* folding sinks (18 uA) and NMOS cascodes (6 uA)
 xm3 f1 VBN VSS VSS sg13_lv_nmos w=81u l=2u ng=9 as=27.54p ad=27.54p ps=162.68u pd=162.68u
 xm4 f2 VBN VSS VSS sg13_lv_nmos w=81u l=2u ng=9 as=27.54p ad=27.54p ps=162.68u pd=162.68u
-xm5 d1 VCASN f1 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm6 OUT VCASN f2 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm5 d1 VCASN f1 VSS sg13_lv_nmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xm6 OUT VCASN f2 VSS sg13_lv_nmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * cascoded PMOS mirror to the single-ended output
 xm7 p1 d1 VDD VDD sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -76,10 +76,13 @@ charge bench (electrode steps, each coarse bit's charge for both SIGN levels, an
 model bench then runs one transistor cal and the model at the same mismatch, with the nominal trip point
 and no noise, and prints the magnitude of the difference of the two residuals.
 
-The noise estimate of about 0.9 fF rms per decision is close to the ±1 fF residual and is not seen by
-the transient runs, whose devices are silent. With the comparator's 0.2 fF of input-referred sigma, it
-puts the residual's scatter from one calibration to the next at about 0.9 fF rms (an estimate, in the
-datasheet). It is the largest known risk of the design.
+The decision noise is not seen by the transient runs, whose devices are silent. The noise bench estimates
+it source by source from two `.noise` runs, one for the charge that the reset's opening freezes on IN and
+one for OUT at the strobe, combined with the double sampling of the two and referred by the gain of a
+transient test cycle (datasheet, "Decision noise"). With the pair at 16 uA a side and a 2 uA cascode
+branch it is 498 to 533 aF rms (`make noise-budget`, schematic with the extracted comparator), against
+586 aF at tt for the amplifier before. `make noise-check` measures the same decision on transistors with
+seeded noise currents, and `make sweep` draws the larger of the two in every decision of the model.
 
 The cal runs used to stop at random in ngspice ("timestep too small, cause unrecorded"). The cause is a
 Newton runaway across a switching cascade, which PSP103 turns into NaN and from which ngspice does not
@@ -134,9 +137,11 @@ SIGNOFF OPEN and prints what is open from `signoff/pending`.
 | `make cases` | the search rerun by START after the mismatch moves from +1.5 to -0.6 pF, and a 1 fF mismatch, recorded in `doc/records/cases.md` |
 | `make crossings` | each block's shortest bench at five crossings of the supply, temperature and process ranges, recorded in `doc/records/crossings.md` |
 | `make dnl` | the model's fine trim at every code and corner, from the ladder and charge benches run there: DNL and INL in `doc/records/dnl.md` and `doc/records/dnl/`, and `doc/fine_dnl.png` |
-| `make sweep` | 200 mismatches from -1.5 to +1.5 pF and four outside the range through the model at each corner, with seeded comparator offsets and decision noise, recorded in `doc/records/sweep.md` and `doc/records/sweep/` |
+| `make sweep` | 2000 mismatches from -1.5 to +1.5 pF and four outside the range through the model at each corner, twice with two seed pairs, each value with a comparator trip point drawn from that corner's 30 offset samples and every decision with the larger of the noise estimate and the noise check's scatter, recorded in `doc/records/sweep.md` and `doc/records/sweep/` |
+| `make noise-budget` | the noise bench at the three corners, its budget by contributor recorded in `doc/records/noise_budget.md` |
+| `make noise-check` | the decision noise on transistors at typical: seeded noise currents across the amplifier's main devices, sized from `.noise`, over 64 decisions at a fixed trim, against the estimate for the same sources, recorded in `doc/records/noise_check.md` |
 | `make plots` | the datasheet's plots in `doc/`: OUT through the calibration of `make cal`, the fine DNL, the residual sweep and the comparator's layout |
-| `make test` | the step script's tests, the SAR logic's d_cosim test, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make test` | the script tests, the SAR logic's d_cosim test, then `signoff run` on every configuration in `signoff/`, side by side |
 | `.ci/run` | installs the packages, runs `make test` with an empty HOME and prints `signoff/pending` |
 
 The recorded targets are outside CI, which has no time for them. The three transistor ones write their
@@ -159,12 +164,12 @@ ff_hot with the decision noise, and 1, 0 and 17 without it (datasheet, "Residual
 |---|---|
 | `spice/` | one block a file: chargeamp, coarse, fine, comparator, phases, and the top level wicaptrim |
 | `layout/` | the comparator's Magic script and the KLayout script that draws its picture |
-| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights, and the model's charge and ladder benches), the MEMS models and the time-step guard |
+| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights, the model's charge and ladder benches, and the noise check's transient and sizing decks), the MEMS models and the time-step guard |
 | `rtl/`, `sim/` | the SAR logic, its d_cosim wrapper and test deck, the SAR bench around the model, the reset test and their runner |
 | `model/` | the real-number model of the channel, the runs that the model bench and the records make of it, and the model bench (`model.tcl`) |
 | `flow/` | the OpenROAD configuration, SDC and script of the SAR logic |
-| `scripts/` | the step measurement (`steps.tcl`) that the cal, retrim and span benches run on their waveforms, the record writers and the plot script |
-| `tests/` | the step script's tests and their inputs, and the planted faults (`tests/faults/`) |
+| `scripts/` | the step measurement (`steps.tcl`) that the cal, retrim and span benches run on their waveforms, the noise budget (`noise_budget.tcl`) that the noise bench runs on its spectra, the noise check, the record writers and the plot script |
+| `tests/` | the tests of the step script, the noise budget, the noise check and the record writer with their inputs, and the planted faults (`tests/faults/`) |
 | `signoff/` | the two sign-off configurations (the channel and the drawn comparator), the locked limits and the list of open items |
-| `sweeps/` | configurations outside CI for the crossings, the extra whole-channel cases and the model's parameters |
+| `sweeps/` | configurations outside CI for the crossings, the extra whole-channel cases, the model's parameters and the noise check |
 | `doc/` | the datasheet, the design review, the design failures and the records of the sweeps |
