@@ -227,7 +227,7 @@ with figures that block benches give at the corner it runs at:
    * - C_fb
      - 160 fF
      - noise: transient test cycle
-     - CFB_TT
+     - 193.1 fF
    * - Trip point
      - 0 mV
      - cmp_offset, no mismatch
@@ -235,7 +235,7 @@ with figures that block benches give at the corner it runs at:
    * - Decision noise
      - 300 aF rms
      - noise: estimate from .noise, source by source
-     - 516 aF rms
+     - 586 aF rms
 
 The agreement run uses the corner's nominal trip point and no noise, as the transistor cal has neither.
 C_fb comes from the noise bench's transient test cycle, the same measurement as the cal bench's test
@@ -251,8 +251,9 @@ few codes from the transistors' while the residuals agree.
 .. figure:: residual_sweep.png
    :width: 80 %
 
-   Residual after trim against the sensor's mismatch, 200 values per corner through the model with
-   seeded comparator offsets and decision noise (``make sweep``).
+   Residual after trim against the sensor's mismatch, 2000 values per corner through the model with
+   seeded comparator offsets and decision noise, first seed pair (``make sweep``, model with parameters
+   from the schematic with the extracted comparator).
 
 SAR logic verification
 ----------------------
@@ -321,9 +322,9 @@ capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparat
 Measured figures
 ----------------
 
-The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Sweep
-record with and without the decision noise, CI checks the logic tools, pending without the built parts,
-datasheet sections for the model and the logic, review rows name their tests"). Every channel bench
+The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Charge
+amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA branch left the reset after a SIGN change
+unsettled at tt and ff_hot"). Every channel bench
 simulates the comparator extracted from its layout and the other blocks from their schematics; the
 comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
 with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
@@ -341,6 +342,10 @@ routed netlist. Misses are listed with the rest.
      - within ±1 fF
      - -0.303 to -0.021 fF
      - tt, ss_cold, ff_hot
+   * - Residual with device mismatch in every block, 2 samples, +0.6 pF
+     - within ±1 fF (own row)
+     - -0.565 to +0.065 fF
+     - ss_cold, ff_hot
    * - Residual with device mismatch in every block, 3 samples, +0.6 pF
      - within ±1 fF (own row)
      - -0.343 to -0.193 fF
@@ -351,7 +356,7 @@ routed netlist. Misses are listed with the rest.
      - all
    * - Supply current during calibration
      - 300 uA or less
-     - 156.0 to 157.9 uA
+     - 156.1 to 157.9 uA
      - tt
    * - Offset before trim, 0 pF
      - reported
@@ -371,15 +376,15 @@ routed netlist. Misses are listed with the rest.
      - tt, ss_cold
    * - Phase margin, sense and reset
      - 60 degrees or more
-     - 106.2 to 116.2 degrees
+     - 106.2 to 119.2 degrees
      - all
    * - Input-referred noise of one decision, estimate from .noise
      - reported (330 aF stretch, own row)
-     - 861 to 908 aF rms (stretch missed)
+     - 558 to 610 aF rms (stretch missed)
      - all
    * - IN settling before the hold opens
      - 12 uV or less (own row)
-     - 0.53 to 2.48 uV
+     - 0.53 to 4.11 uV
      - all
    * - Fine ladder DNL, no mismatch and 30 samples
      - 1 LSB or less (own rows)
@@ -399,7 +404,7 @@ routed netlist. Misses are listed with the rest.
      - layout
    * - Model's residual against the transistors', +0.6 pF (model)
      - 0.3 fF or less
-     - 0.046 (tt), 0.044 (ss_cold) and 0.112 fF (ff_hot)
+     - 0.046 (tt), 0.044 (ss_cold) and 0.015 fF (ff_hot)
      - all
    * - Model's fine-trim span, each end (model)
      - 60 fF or more (own row)
@@ -421,7 +426,7 @@ routed netlist. Misses are listed with the rest.
 Outside CI, ``make cal-sweep``, ``make cases`` and ``make crossings`` record the calibration over the
 mismatch range, a search rerun by START, a 1 fF mismatch, and the blocks at the crossings of the supply,
 temperature and process ranges, and ``make dnl`` and ``make sweep`` the model's fine trim at every code
-and the residual over 200 mismatches at each corner (doc/records).
+and the residual over 2000 mismatches and two seed pairs at each corner, with the noise budget and its transient check (doc/records).
 
 Decision noise
 --------------
@@ -456,29 +461,29 @@ extracted comparator, in aF rms):
      - Gamma (pair alone)
      - Gain (mV/fF)
    * - tt
-     - 516
-     - 334
-     - 431
-     - −180
+     - 586
+     - 380
+     - 489
+     - −202
      - 29
-     - 7.20 (3.93)
-     - 4.19
+     - 7.74 (3.57)
+     - 4.14
    * - ss_cold
-     - 498
-     - 319
-     - 422
-     - −180
+     - 558
+     - 358
+     - 473
+     - −203
      - 22
-     - 6.39 (3.75)
-     - 3.73
+     - 7.23 (3.49)
+     - 3.71
    * - ff_hot
-     - 533
-     - 363
-     - 426
-     - −177
-     - 47
-     - 9.44 (4.06)
-     - 4.59
+     - 610
+     - 412
+     - 488
+     - −196
+     - 48
+     - 9.19 (3.60)
+     - 4.49
 
 By contributor at tt, each group adding its parts in power (the cross term removes power):
 
@@ -494,51 +499,51 @@ By contributor at tt, each group adding its parts in power (the cross term remov
      - Total
      - Share
    * - Input pair
-     - 242
-     - 142
-     - 228
-     - 66
-     - 331
-     - 41 %
+     - 258
+     - 158
+     - 239
+     - 72
+     - 359
+     - 38 %
    * - Folding sinks
-     - 168
-     - 101
-     - 152
-     - 54
-     - 248
-     - 23 %
+     - 209
+     - 131
+     - 187
+     - 66
+     - 308
+     - 28 %
    * - PMOS mirror
-     - 123
-     - 75
-     - 113
-     - 39
-     - 179
-     - 12 %
+     - 178
+     - 103
+     - 164
+     - 51
+     - 246
+     - 18 %
    * - Held VCM
-     - 116
-     - 92
+     - 114
+     - 91
      - 36
      - 0
-     - 152
-     - 9 %
+     - 150
+     - 7 %
    * - Excitation string and coarse drivers
-     - 97
-     - 50
-     - 86
-     - 30
-     - 142
-     - 8 %
+     - 96
+     - 51
+     - 85
+     - 29
+     - 141
+     - 6 %
    * - Tail and bias
-     - 62
-     - 59
+     - 47
      - 55
-     - 25
-     - 100
-     - 4 %
+     - 39
+     - 22
+     - 82
+     - 2 %
    * - Comparator (preamp part 29)
-     - 12
+     - 11
      - 43
-     - 6
+     - 5
      - 7
      - 54
      - 1 %
@@ -547,90 +552,120 @@ By contributor at tt, each group adding its parts in power (the cross term remov
      -
      -
      -
-     - 82
-     - 3 %
+     - 77
+     - 2 %
 
 Both parts behave like kT/C on the 6.6 pF input, so the pair's current does not lower its own share. What
 the amplifier can change is how much its other devices add, expressed as gamma in
 q² τ = γ kT (C_f + C_in)² / g_m over the sense part of the amplifier's devices (τ from the closed loop's
-−3 dB frequency, g_m of one pair device). The pair alone gives about 4. The folding sinks and the PMOS
-mirror sit in weak inversion, so their drain noise goes with their current. With a 12 uA pair, 18 uA sinks
-and a 6 uA cascode branch they added 1.5 and 0.5 times the pair's own share, and the same bench gave
-586 aF at tt (noise bench on a copy with the earlier amplifier, schematic with the extracted comparator). The pair now runs at 16 uA a side with the sinks at 18 uA, which leaves 2 uA in the cascode
-branch and the mirror. The sinks stay at 18 uA because that is the most the output can source or sink,
-which the reset needs after a SIGN change. Changes that were tried and not kept are in the design
-failures (mirror degeneration, rail capacitors, an 8 pF VCM hold capacitor, 14 uA sinks).
+−3 dB frequency, g_m of one pair device). The pair alone gives about 3.5. The folding sinks (18 uA) and the
+PMOS mirror (6 uA) sit in weak inversion, so their drain noise goes with their current, and they add 0.74
+and 0.47 times the pair's own power. Cutting the cascode branch to 2 uA lowers the estimate to about
+500 to 550 aF, but every way tried so far also slowed the reset after a SIGN change, which must absorb
+2.5 pC and settle IN to 12 uV before the hold opens:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Change
+     - Estimate (tt, ss_cold, ff_hot)
+     - Why it was not kept
+   * - Sinks 14 uA, pair 12 uA, 2 uA branch
+     - 525, 511, 546 aF
+     - IN 20.6 uV at ss_cold and +0.6 pF, 454 uV at ss, 85 C, 1.08 V with slow passives (cal)
+   * - Sinks 18 uA, pair 16 uA, 2 uA branch
+     - 516, 498, 533 aF
+     - IN 15 to 30 uV at tt and ff_hot whenever SIGN is 1 (clean-clone sign-off run)
+   * - VCM hold capacitor 8 pF (with the 14 uA sinks)
+     - 520, 515, 528 aF
+     - IN 31 uV at tt; VCM recovers over 200 ns after the SIGN decision
+   * - Mirror degenerated by 100 kOhm, 4 pF on each excitation rail
+     - 610 and 560 aF at tt
+     - raised the noise (design failures)
+
+So the design keeps its amplifier, and the budget shows what stops the decision noise at about 0.56 to
+0.61 fF: the sinks' and mirror's current, which the reset's slewing needs. The correlated-double-sampling
+stage of the specification's later work takes the reset part out of the decision instead.
+
+A transient check on transistors (``make noise-check``, doc/records/noise_check.md) injects seeded noise
+currents across the pair, the sinks and the mirror, sized from ``.noise``, and measures the step at the
+strobe over 64 decisions at tt. It measured 327 aF rms against 455 aF that the estimate gives for the
+same six sources, outside the 95 % band of 376 to 535 aF, so the check is a miss and the estimate errs
+high for these sources (design failures, "Noise check below its estimate"). The residual sweep draws the
+larger of the two, the estimate.
 
 Residual spread
 ---------------
 
 The transient runs are noiseless, so the residual figures above show where the search lands, not how far
-one calibration scatters from the next. ``make sweep`` runs the model through 200 mismatches from -1.5 to
-+1.5 pF at each corner, each with its own comparator offset drawn with the sigma of 30 cmp_offset samples at
-that corner, and with every decision drawing the noise bench's decision noise (doc/records/sweep.md):
+one calibration scatters from the next. ``make sweep`` runs the model through 2000 mismatches from -1.5 to
++1.5 pF at each corner, twice with two seed pairs. Each value draws its comparator trip point from the mean
+and sigma of 30 cmp_offset samples of the extracted comparator at that corner, and every decision draws
+the decision noise (doc/records/sweep.md, model with parameters from the schematic with the extracted
+comparator). The figure that counts is the 99 % point, |mean| + 2.58 sigma, of both seed pairs pooled:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 16 12 12 12 16 18
 
    * - Corner
-     - Offset sigma
+     - Trip point (mean, sigma)
      - Noise
      - Mean
      - Sigma
-     - Worst
+     - 99 % point
      - Beyond ±1 fF
    * - tt
-     - 0.98 mV
-     - 891 aF
-     - -0.12 fF
-     - 0.66 fF
-     - -1.97 fF
-     - 25 of 200
+     - 0.53, 0.98 mV
+     - 586 aF
+     - −0.20 fF
+     - 0.50 fF
+     - 1.48 fF
+     - 245 of 4000
    * - tt, no noise
-     - 0.98 mV
+     - 0.53, 0.98 mV
      - none
-     - -0.14 fF
-     - 0.27 fF
-     - -1.01 fF
-     - 1 of 200
-   * - ss_cold
-     - 0.76 mV
-     - 908 aF
-     - -0.10 fF
-     - 0.70 fF
-     - +2.37 fF
-     - 28 of 200
-   * - ss_cold, no noise
-     - 0.76 mV
-     - none
-     - -0.14 fF
+     - −0.20 fF
      - 0.24 fF
-     - -0.94 fF
-     - 0 of 200
-   * - ff_hot
-     - 1.77 mV
-     - 861 aF
-     - -0.38 fF
-     - 0.77 fF
-     - -2.52 fF
-     - 46 of 200
-   * - ff_hot, no noise
-     - 1.77 mV
+     - 0.82 fF
+     - 2 of 4000
+   * - ss_cold
+     - 0.37, 0.76 mV
+     - 558 aF
+     - −0.17 fF
+     - 0.46 fF
+     - 1.37 fF
+     - 171 of 4000
+   * - ss_cold, no noise
+     - 0.37, 0.76 mV
      - none
-     - -0.39 fF
-     - 0.43 fF
-     - -1.72 fF
-     - 17 of 200
+     - −0.17 fF
+     - 0.21 fF
+     - 0.72 fF
+     - 0 of 4000
+   * - ff_hot
+     - 1.30, 1.77 mV
+     - 610 aF
+     - −0.34 fF
+     - 0.60 fF
+     - 1.90 fF
+     - 576 of 4000
+   * - ff_hot, no noise
+     - 1.30, 1.77 mV
+     - none
+     - −0.35 fF
+     - 0.40 fF
+     - 1.37 fF
+     - 204 of 4000
 
-Every search took 19 cycles, no value in range raised SAT, and the four values outside the trim's range
-(-5, -4, +4 and +5 pF) raised it at every corner. With the noise estimate as it stands, 12 to 23 % of
-calibrations would end outside ±1 fF. The comparator's offset alone leaves 0 to 8.5 %, most of it at
-ff_hot, where the offset sigma is 1.77 mV (the specification judges that sigma at tt and ss_cold only).
-Two things make these figures pessimistic: the noise estimate keeps the flicker noise that the hold's
-double sampling removes, and the model refers the offset and the sense noise through the noise bench's
-charge gain, which is about 18 % below the gain of a cal cycle. The decision noise is still the largest
-known risk of the design.
+Every search took 19 cycles, no value in range raised SAT, and the values outside the trim's range (-5,
+-4, +4 and +5 pF) raised it at every corner. The previous record (200 values, the earlier noise estimate
+of 861 to 908 aF) gave 99 % points of 1.82, 1.90 and 2.35 fF. The decision noise is drawn from the
+estimate, which lies above the transient check's scatter (Decision noise), so these figures lean to the
+pessimistic side. The comparator's offset at ff_hot, 1.77 mV of sigma about a mean of 1.30 mV, leaves the
+99 % point above 1 fF there even without noise; the specification judges that sigma at tt and ss_cold
+only.
 
 Known limitations
 -----------------
@@ -638,10 +673,11 @@ Known limitations
 - ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
   cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
   run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The decision noise, about 0.9 fF rms per decision (estimate), puts 12 to 23 % of calibrations outside
-  ±1 fF in the model's sweep, and the comparator's offset at ff_hot puts 8.5 % there on its own.
-- The model leaves out the channel's own offset before trim and takes its gain at the noise bench's
-  operating point; its residual agrees with the transistors' within 0.3 fF at every corner all the same.
+- The decision noise, about 0.56 to 0.61 fF rms per decision (estimate), puts 4 to 14 % of calibrations outside
+  ±1 fF in the model's sweep, and the comparator's offset at ff_hot puts 5 % there on its own. The transient
+  check of the noise measured about 30 % less than the estimate for its sources, which is not explained yet.
+- The model leaves out the channel's own offset before trim; its residual agrees with the transistors'
+  within 0.3 fF at every corner all the same.
 - The logic flow times both corners with the parasitics that the flow extracted at its typical rules.
 - A calibration run takes 5.5 to 5.7 minutes of CPU alone, over its 5 minute budget, and CI takes more
   than the 30 minutes that it aims at.

@@ -424,8 +424,10 @@ review cut the cascode branch from 6 to 2 uA by taking the sinks from 18 to 14 u
 hold capacitor to 8 pF. It was given to a fresh reviewer with the specification and the changed plan
 alone, who worked the cases by hand and ran a copy (signoff sim, schematic with the extracted
 comparator, and small decks of the amplifier alone). The first and fourth rows changed the design: the
-sinks stayed at 18 uA and the pair went to 16 uA a side, which gives the same 2 uA branch, and the hold
-capacitor stayed at 4 pF.
+sinks went back to 18 uA with the pair at 16 uA a side, which gives the same 2 uA branch, and the hold
+capacitor stayed at 4 pF. The sign-off run of that version then missed the IN check at tt and ff_hot
+(design failures, "Sinks at 14 uA slowed the reset after a SIGN change"), so the amplifier went back to
+its earlier sizes and the noise bench, the budget and the check stay.
 
 .. list-table::
    :header-rows: 1
@@ -440,10 +442,8 @@ capacitor stayed at 4 pF.
        12 uV before the hold opens: 31 uV at tt, 36 uV at ss_cold, 35 uV at ff_hot and 467 uV at
        ss devices, 85 C, 1.08 V with slow passives.
      - Blocks ``in_settle``
-     - Sinks back at 18 uA and the pair at 16 uA a side, so the output's peak current is that of the
-       design before and the branch still carries 2 uA. IN then reads 4.6 uV at ss_cold and +0.6 pF.
-       The crossing still misses in the reset after the SIGN decision (216 uV, 35 uV before the change),
-       which is listed.
+     - Sinks back at 18 uA and the pair at 16 uA a side first (4.6 uV at ss_cold, but 15 to 30 uV at
+       tt and ff_hot in the sign-off run), then the amplifier's earlier sizes (6 uA branch).
      - Row ``in_settle`` (cal at every corner and mismatch); pending ``crossing_in_settle``.
    * - The 550 aF aim is not the noise row of the configuration, which asks 330 aF, and kT/C alone on
        6.8 pF at 0.8 V is about 210 aF a sample.

@@ -350,7 +350,7 @@ went from 552 to 560 aF. The capacitors were not taken in.
 
 Larger VCM hold capacitor slowed the reset
 ------------------------------------------
-8 pF in place of the 4 pF VCM hold capacitor cut the held VCM's share at tt from 151 to 81 aF and the
+With the 14 uA sinks of the next note, 8 pF in place of the 4 pF VCM hold capacitor cut the held VCM's share at tt from 151 to 81 aF and the
 estimate to 520 to 528 aF at the three corners, but with the 2 uA cascode branch the cal run's IN check
 read 31 uV at tt (limit 12 uV), against 1.9 uV with 4 pF: VCM dips by 0.7 mV in the reset after the SIGN
 decision and recovers over 200 ns. Halving the VCM string's units (12.6 kOhm at the tap, 20 uA) to restore
@@ -365,7 +365,24 @@ side. The estimate fell to 525, 511 and 546 aF at tt, ss_cold and ff_hot, but th
 can source or sink fell with the sinks, and the reset after the SIGN decision (2.5 pC on IN) no longer
 settled: the IN check read 20.6 uV at ss_cold and +0.6 pF (limit 12 uV) and 454 uV at ss devices, 85 C,
 1.08 V with slow passives, where the design before read 35 uV (cal, schematic with the extracted
-comparator). Sinks of 16 uA (4 uA branch) still read 67 uV at that crossing. The sinks went back to
-18 uA and the pair went up to 16 uA a side, which leaves the same 2 uA branch: 4.6 uV at ss_cold and
-+0.6 pF, 216 uV at the crossing, where only the reset after the SIGN decision misses (the other resets
-read 1.3 to 4.8 uV) and the residual is -0.04 fF.
+comparator). Sinks of 16 uA (4 uA branch) still read 67 uV at that crossing. The sinks then went back to
+18 uA and the pair up to 16 uA a side, which leaves the same 2 uA branch and the same peak output current
+as before. That read 4.6 uV at ss_cold and +0.6 pF and 216 uV at the crossing, but the clean-clone
+sign-off run of it missed the IN check at tt and ff_hot wherever SIGN is 1: 14.6 to 22.7 uV at tt,
+21.1 to 30.3 uV at ff_hot (cal, schematic with the extracted comparator). With 32 uA in the tail against
+18 uA sinks, a railed decision pushes one folding node up by 14 uA, and the 2 uA branch brings the mirror
+back slowly. The amplifier went back to 12 uA a side, 18 uA sinks and the 6 uA branch, and the decision
+noise stays at 558 to 610 aF (noise budget in the datasheet).
+
+Noise check below its estimate
+------------------------------
+``make noise-check`` (tt, 64 decisions, seeded noise currents across the pair, the sinks and the mirror,
+sized from ``.noise``) measured 327 aF rms at the strobe, against 455 aF that the noise bench gives for the
+same six sources and outside the 95 % band of 376 to 535 aF. For these sources the estimate splits into
+300 aF of sense part and about 340 aF of frozen charge, and the measured scatter is close to the sense
+part alone. OUT just before the hold moves by 0.085 mV rms and is correlated with the strobe sample by
+-0.47, so the frozen charge is there, but with less weight or with a partial cancellation that the
+estimate does not have. A short deck of trrandom alone showed it white with a 1 ns correlation, as the
+sizing assumes. Not resolved: the next step is a check with the sources switched on in the sense phase
+alone and in the reset alone. Until then the estimate, the larger figure, is the one the residual sweep
+draws.

@@ -28,11 +28,11 @@ proc budget::fail {message} {
     return -code error -errorcode {BUDGET FAIL} $message
 }
 
-proc budget::read_text {path} {
+proc budget::read_text {path {access r}} {
     if {![file exists $path]} {
         fail "no file $path"
     }
-    set channel [open $path r]
+    set channel [open $path $access]
     set text [read $channel]
     close $channel
     return $text
@@ -40,12 +40,7 @@ proc budget::read_text {path} {
 
 # ngspice binary raw file of one real plot: {names points values}, values point by point
 proc budget::read_raw {path} {
-    if {![file exists $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
+    set data [read_text $path rb]
     set marker [string first "Binary:\n" $data]
     if {$marker < 0} {
         fail "$path: not a binary raw file"

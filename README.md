@@ -27,36 +27,37 @@ below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 M
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit "Sweep record with and without the decision noise, CI checks the logic tools, pending
-without the built parts, datasheet sections for the model and the logic, review rows name their tests"),
-which ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the channel, with exit 0 and all five
-planted faults caught. The comparator is drawn: its own row comes from its extracted layout, and every
-channel bench simulates that extraction with the other blocks on their schematics. The model's figures
-come from the model with parameters from those benches at the same corner. All 16 cal runs and the three
-cal runs of the model bench completed. `signoff/pending` lists every row that is not met, with its figure.
+2026-12-23 (commit "Charge amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA branch left the reset
+after a SIGN change unsettled at tt and ff_hot"), which ended SIGNOFF PASS for the comparator and SIGNOFF
+OPEN for the channel, with exit 0 and all five planted faults caught. The comparator is drawn: its own
+rows come from its extracted layout, and every channel bench simulates that extraction with the other
+blocks on their schematics. The model's figures come from the model with parameters from those benches at
+the same corner. All 20 cal runs and the three cal runs of the model bench completed. `signoff/pending`
+lists every row that is not met, with its figure.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
 | Residual offset after trim | within ±1 fF | -0.303 to -0.021 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
 | Residual offset, stretch | within ±0.5 fF | -0.303 to -0.021 fF | cal, as above | met (stretch) |
 | Residual with mismatch in every block | within ±1 fF (own row) | -0.343 to -0.193 fF | cal, tt, +0.6 pF, three samples | met |
+| Residual with mismatch, outer corners | within ±1 fF (own row) | -0.565 to +0.065 fF | cal, ss_cold and ff_hot, +0.6 pF, two samples each | met |
 | Clock cycles to DONE | 20 or fewer | 19 | cal, as above | met |
-| Supply current during calibration | 300 uA or less | 156.0 to 157.9 uA | cal, tt at five mismatches | met |
+| Supply current during calibration | 300 uA or less | 156.1 to 157.9 uA | cal, tt at five mismatches | met |
 | Offset before trim (reported) | none | 0.96 to 1.20 fF | cal, three corners at 0 pF | printed |
 | Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
 | Mean fine step | 0.3 fF or less | 0.127 to 0.155 fF | span, three corners | met |
-| Comparator offset sigma, extracted layout | 2 mV or less | 0.98 (tt) and 0.76 mV (ss_cold) | cmp_offset, 30 samples each, both configurations | met |
+| Comparator offset sigma, extracted layout | 2 mV or less | 0.98 (tt) and 0.76 mV (ss_cold) | cmp_offset, 30 samples each, signoff/comparator.toml | met |
 | Comparator offset sigma, stretch | 1 mV or less | 0.98 mV | cmp_offset | met (stretch) |
 | Comparator DRC and LVS | zero errors, match | zero errors, match (3,684 um2, 171 fF of wiring) | signoff/comparator.toml | met |
-| Charge amplifier phase margin | 60 degrees or more | 106.2 to 116.2 degrees | stab, sense and reset, three corners | met |
-| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 861 to 908 aF rms | noise, three corners | printed, stretch missed |
-| IN settling before the hold opens | 12 uV or less | 0.53 to 2.48 uV | cal | met |
+| Charge amplifier phase margin | 60 degrees or more | 106.2 to 119.2 degrees | stab, sense and reset, three corners (sense point at full bias) | met |
+| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 558 to 610 aF rms | noise, source by source, three corners | printed, stretch missed |
+| IN settling before the hold opens | 12 uV or less | 0.53 to 4.11 uV | cal | met |
 | Held VCM change across PHX | 10 uV or less | 5.4 to 72.4 uV (72.4 uV at ff_hot) | cal | missed, open |
 | Lowest OUT in PHX, span bench | 0.25 V or more | 0.027 V | span, ss_cold | missed, open |
 | CMP held between strobes | 0 errors | 0 | cmp_timing, three corners | met |
 | Fine ladder DNL at major transitions | 1 LSB or less | 0.005 to 0.030 LSB | weights, three corners | met |
 | Fine ladder DNL, 30 mismatch samples | 1 LSB or less | 0.62 LSB | weights, tt | met |
-| Model against transistors | 0.3 fF or less | 0.044 to 0.112 fF | model, one cal at +0.6 pF and the block benches at each corner | met |
+| Model against transistors | 0.3 fF or less | 0.015 to 0.046 fF | model, one cal at +0.6 pF and the block benches at each corner | met |
 | Model's fine-trim span, each end | 60 fF or more (own row) | 64.8 to 79.1 fF | model_span, three corners | met |
 | SAR bench around the model | 0 failures, 50 checks or more | 0 failures in 959 checks | sar (Icarus), design values | met |
 | Reset test | 0 unknown outputs | 0 | reset (Icarus) | met |
@@ -79,10 +80,12 @@ and no noise, and prints the magnitude of the difference of the two residuals.
 The decision noise is not seen by the transient runs, whose devices are silent. The noise bench estimates
 it source by source from two `.noise` runs, one for the charge that the reset's opening freezes on IN and
 one for OUT at the strobe, combined with the double sampling of the two and referred by the gain of a
-transient test cycle (datasheet, "Decision noise"). With the pair at 16 uA a side and a 2 uA cascode
-branch it is 498 to 533 aF rms (`make noise-budget`, schematic with the extracted comparator), against
-586 aF at tt for the amplifier before. `make noise-check` measures the same decision on transistors with
-seeded noise currents, and `make sweep` draws the larger of the two in every decision of the model.
+transient test cycle (datasheet, "Decision noise"). It is 558 to 610 aF rms (`make noise-budget`,
+schematic with the extracted comparator), close to the ±1 fF residual, and it is the largest known risk
+of the design. Cutting the amplifier's cascode branch lowered it to about 500 to 550 aF but left the
+reset after a SIGN change unsettled, so it was not kept. `make noise-check` measures the same decision on
+transistors with seeded noise currents, and `make sweep` draws the larger of the two in every decision
+of the model.
 
 The cal runs used to stop at random in ngspice ("timestep too small, cause unrecorded"). The cause is a
 Newton runaway across a switching cascade, which PSP103 turns into NaN and from which ngspice does not
@@ -91,31 +94,33 @@ keep their time steps short after every clock edge to avoid it, and the span ben
 ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
 followed by a full sign-off run and the recorded sweeps.
 
-CPU time of one run of each bench on this machine, from the clean-clone run named above (each run's wall time
-with seven to ten other runs sharing the eight cores, which makes a run about 1.8 times slower than alone):
+CPU time of one run of each bench on this machine. The cal, span, cmp_timing, weights, model_span, flow and
+logic lines are from the clean-clone run of commit "Docs from the clean-clone run with the model and the
+logic" (each run with seven to ten others sharing the eight cores, about 1.8 times slower than alone); the
+noise, stab and model lines changed with the noise bench and are the wall times of `signoff sim` runs of
+this design with other runs sharing the machine:
 
 | Bench | Runs in CI | Time of one run | Sum |
 |---|---|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 16 | 370 to 500 s (330 to 340 s alone at tt) | 120 min |
-| cmp_offset (one mismatch sample, 8 transients of 655 ns) | 60 + 60 | 29 to 90 s | 80 min |
+| cal (23.8 us of the whole channel with the SAR) | 20 | 370 to 500 s (330 to 340 s alone at tt) | 150 min |
+| cmp_offset (one mismatch sample, 8 transients of 655 ns), in signoff/comparator.toml only | 60 | 29 to 90 s | 40 min |
 | span (three runs of 5.3 us) | 3, and 3 in the Coff fault | 236 to 247 s | 12 min, and 12 min |
 | cmp_timing | 3, and 3 in the preamp fault | 81 to 89 s | 4 min, and 4 min |
-| noise | 3 | 50 to 67 s | 3 min |
-| stab | 3 | 40 to 51 s | 2 min |
+| noise (three .noise runs with every source kept, two test cycles, the budget script) | 3 | 95 to 175 s | 7 min |
+| stab (sense operating point with 1 ns steps) | 3 | 100 to 120 s | 6 min |
 | weights | 33 | 3 to 5 s | 2 min |
-| model (one cal and the charge, ladder, noise and cmp_offset benches beside it) | 3 | 498 to 520 s | 25 min |
+| model (one cal and the charge, ladder, noise and cmp_offset benches beside it) | 3 | about 540 s | 27 min |
 | model_span (charge and ladder benches, then the model) | 3, and 3 in the Coff fault | 65 to 91 s | 4 min, and 4 min |
 | flow (ORFS on two cores, then timing at both corners) | 1 | 142 s | 2 min |
 | sar, reset (Icarus) | 1 each, and sar in the logic fault | under 1 s | |
 
-The comparator's offset samples run twice, once in each configuration, because the locked comparator row
-stands in both. The START rerun and the 1 fF case are recorded by `make cases` instead of running in CI.
-The whole of `.ci/run` took 33 min 56 s on 8 cores in the run named above: 27.9 minutes of spec runs, then
-5.9 minutes of fault runs, with `make cal` and `make plots` sharing the machine for its first 9 minutes
-and up to three block and cal runs of a scratch copy for its last 12. The machine was saturated throughout, so the time follows the total CPU of the runs; it is
-over the 30 minutes that CI aims at. A second clean-clone run with an empty HOME, of the commit that
-added these figures (docs and pending only), on an otherwise idle machine, ended the same way (exit 0,
-SIGNOFF PASS and SIGNOFF OPEN, five faults caught) in 29 min 27 s, within the 30 minutes.
+The comparator's offset samples now run only in its own configuration, which saves 60 samples, and the
+second residual row with mismatch adds four cal runs at ss_cold and ff_hot. The START rerun and the 1 fF
+case are recorded by `make cases` instead of running in CI. The whole of `.ci/run` took 51 min 40 s on 8
+cores in the run named above, with `make noise-check` (three ngspice runs) and then `make sweep` sharing
+the machine throughout, so that figure is not the idle time. The run before the noise bench changed took
+29 min 27 s on an idle machine; the run named above needed 278 CPU-minutes against about 200 then, so
+an idle run is expected near 35 minutes, over the 30 minutes that CI aims at (listed in `signoff/pending`).
 
 ## Using it
 
@@ -154,9 +159,13 @@ residual of -0.139 fF and trimmed the 1 fF mismatch to -0.040 fF; and `make cal`
 an empty HOME exited 0 with a residual of -0.115 fF in 19 cycles (15 minutes, with other runs sharing the
 machine). `make dnl` (model, schematic of the fine block) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
 0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from
-the schematic with the extracted comparator) ended every search in 19 cycles and raised SAT at all four
-values outside the range, but left 25, 28 and 46 of the 200 residuals outside ±1 fF at tt, ss_cold and
-ff_hot with the decision noise, and 1, 0 and 17 without it (datasheet, "Residual spread").
+the schematic with the extracted comparator, 2026-12-23) drew 2000 mismatches a corner with two seed pairs,
+each with a trip point from its corner's 30 offset samples and the noise estimate in every decision
+(586, 558 and 610 aF, the larger against `make noise-check`, which measured 327 aF against its own 455 aF
+estimate and missed its band). Every search took 19 cycles and all values outside the range raised SAT.
+|mean| + 2.58 sigma, the 99 % point, is 1.48, 1.37 and 1.90 fF at tt, ss_cold and ff_hot (1.82, 1.90 and
+2.35 fF in the previous 200-value record), and 0.82, 0.72 and 1.37 fF without the noise; 6.1, 4.3 and
+14.4 % of the values end beyond ±1 fF (datasheet, "Residual spread").
 
 ## Layout of the project
 

@@ -1,6 +1,6 @@
 # Noise budget of one decision
 
-Command: `make noise-budget`, 2026-12-23 17:49 UTC. The noise bench (schematic with the extracted comparator) at each
+Command: `make noise-budget`, 2026-12-23 18:53 UTC. The noise bench (schematic with the extracted comparator) at each
 corner, source by source, in aF rms referred to the input through the gain of its transient test cycle.
 Reset is the charge frozen when the reset opens, sense is OUT at the strobe as the preamp sees it,
 both split at 10 MHz; the cross term is their double sampling (negative: it removes power); preamp is
@@ -10,25 +10,25 @@ opening td later.
 
 | corner | estimate (aF) | sense | reset | cross | preamp | above 1 GHz | gamma | gamma of the pair | gain (mV/fF) | pair gm (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 516 | 334 | 431 | -180 | 29 | 83 | 7.20 | 3.93 | 4.185 | 350 |
-| ss_cold | 498 | 319 | 422 | -180 | 22 | 79 | 6.39 | 3.75 | 3.725 | 384 |
-| ff_hot | 533 | 363 | 426 | -177 | 47 | 84 | 9.44 | 4.06 | 4.591 | 326 |
+| tt | 586 | 380 | 489 | -202 | 29 | 82 | 7.74 | 3.57 | 4.142 | 281 |
+| ss_cold | 558 | 358 | 473 | -203 | 22 | 79 | 7.23 | 3.49 | 3.708 | 310 |
+| ff_hot | 610 | 412 | 488 | -196 | 48 | 83 | 9.19 | 3.60 | 4.489 | 259 |
 
 ## tt
 
 | contributor | reset below 10 MHz | reset above | sense below 10 MHz | sense above | cross | preamp | total | share (%) |
 |---|---|---|---|---|---|---|---|---|
-| input pair | 242 | 142 | 228 | 66 | -158 | 0 | 331 | 41.2 |
-| folding sinks | 168 | 101 | 152 | 54 | -54 | 0 | 248 | 23.2 |
-| PMOS mirror | 123 | 75 | 113 | 39 | -57 | 0 | 179 | 12.0 |
-| cascodes | 32 | 29 | 31 | 12 | -16 | 0 | 52 | 1.0 |
-| tail and bias | 62 | 59 | 55 | 25 | -31 | 0 | 100 | 3.8 |
-| reset switch | 3 | 40 | 22 | 0 | -0 | 0 | 45 | 0.8 |
-| held VCM | 116 | 92 | 36 | 0 | 0 | 0 | 152 | 8.7 |
-| excitation and coarse | 97 | 50 | 86 | 30 | -8 | 0 | 142 | 7.5 |
-| fine ladder | 12 | 8 | 11 | 5 | 0 | 0 | 19 | 0.1 |
-| sensor | 22 | 14 | 20 | 8 | 1 | 0 | 33 | 0.4 |
-| comparator | 12 | 43 | 6 | 7 | -0 | 29 | 54 | 1.1 |
+| input pair | 258 | 158 | 239 | 72 | -157 | 0 | 359 | 37.7 |
+| folding sinks | 209 | 131 | 187 | 66 | -68 | 0 | 308 | 27.7 |
+| PMOS mirror | 178 | 103 | 164 | 51 | -105 | 0 | 246 | 17.7 |
+| cascodes | 22 | 28 | 20 | 9 | -10 | 0 | 41 | 0.5 |
+| tail and bias | 47 | 55 | 39 | 22 | -21 | 0 | 82 | 2.0 |
+| reset switch | 3 | 41 | 22 | 0 | -0 | 0 | 47 | 0.6 |
+| held VCM | 114 | 91 | 36 | 0 | -0 | 0 | 150 | 6.6 |
+| excitation and coarse | 96 | 51 | 85 | 29 | -8 | 0 | 141 | 5.8 |
+| fine ladder | 12 | 9 | 11 | 5 | 0 | 0 | 19 | 0.1 |
+| sensor | 22 | 14 | 19 | 8 | 1 | 0 | 33 | 0.3 |
+| comparator | 11 | 43 | 5 | 7 | -0 | 29 | 54 | 0.8 |
 | phases and logic | 0 | 6 | 0 | 0 | 0 | 0 | 6 | 0.0 |
 | bench | 1 | 24 | 2 | 0 | 0 | 0 | 24 | 0.2 |
 
@@ -36,17 +36,17 @@ opening td later.
 
 | contributor | reset below 10 MHz | reset above | sense below 10 MHz | sense above | cross | preamp | total | share (%) |
 |---|---|---|---|---|---|---|---|---|
-| input pair | 240 | 148 | 223 | 64 | -160 | 0 | 328 | 43.4 |
-| folding sinks | 166 | 109 | 148 | 52 | -58 | 0 | 246 | 24.5 |
-| PMOS mirror | 110 | 72 | 100 | 33 | -53 | 0 | 160 | 10.3 |
-| cascodes | 20 | 25 | 20 | 8 | -11 | 0 | 37 | 0.6 |
-| tail and bias | 33 | 59 | 27 | 21 | -12 | 0 | 75 | 2.3 |
-| reset switch | 3 | 40 | 7 | 0 | -0 | 0 | 40 | 0.7 |
-| held VCM | 101 | 81 | 11 | 0 | 0 | 0 | 130 | 6.8 |
-| excitation and coarse | 104 | 57 | 93 | 31 | -9 | 0 | 154 | 9.6 |
-| fine ladder | 13 | 10 | 12 | 5 | 0 | 0 | 21 | 0.2 |
-| sensor | 23 | 16 | 19 | 8 | 1 | 0 | 35 | 0.5 |
-| comparator | 10 | 40 | 5 | 5 | 0 | 22 | 47 | 0.9 |
+| input pair | 252 | 158 | 230 | 65 | -159 | 0 | 347 | 38.7 |
+| folding sinks | 202 | 132 | 178 | 60 | -72 | 0 | 298 | 28.4 |
+| PMOS mirror | 165 | 99 | 151 | 44 | -102 | 0 | 227 | 16.5 |
+| cascodes | 14 | 25 | 13 | 6 | -7 | 0 | 32 | 0.3 |
+| tail and bias | 27 | 53 | 19 | 18 | -6 | 0 | 65 | 1.3 |
+| reset switch | 3 | 41 | 7 | 0 | -0 | 0 | 42 | 0.6 |
+| held VCM | 103 | 80 | 11 | 0 | 0 | 0 | 131 | 5.5 |
+| excitation and coarse | 103 | 56 | 91 | 29 | -9 | 0 | 150 | 7.3 |
+| fine ladder | 13 | 10 | 12 | 5 | 0 | 0 | 21 | 0.1 |
+| sensor | 23 | 16 | 19 | 7 | 1 | 0 | 34 | 0.4 |
+| comparator | 10 | 39 | 5 | 5 | 0 | 22 | 47 | 0.7 |
 | phases and logic | 0 | 5 | 0 | 0 | 0 | 0 | 5 | 0.0 |
 | bench | 1 | 25 | 2 | 0 | 0 | 0 | 25 | 0.2 |
 
@@ -54,17 +54,17 @@ opening td later.
 
 | contributor | reset below 10 MHz | reset above | sense below 10 MHz | sense above | cross | preamp | total | share (%) |
 |---|---|---|---|---|---|---|---|---|
-| input pair | 224 | 127 | 222 | 64 | -146 | 0 | 314 | 34.7 |
-| folding sinks | 160 | 88 | 148 | 53 | -48 | 0 | 236 | 19.7 |
-| PMOS mirror | 143 | 79 | 135 | 46 | -67 | 0 | 207 | 15.0 |
-| cascodes | 50 | 35 | 48 | 18 | -24 | 0 | 76 | 2.0 |
-| tail and bias | 94 | 57 | 88 | 28 | -51 | 0 | 134 | 6.3 |
-| reset switch | 4 | 39 | 60 | 0 | -1 | 0 | 72 | 1.8 |
-| held VCM | 126 | 100 | 105 | 0 | -0 | 0 | 192 | 13.0 |
-| excitation and coarse | 83 | 40 | 75 | 26 | -8 | 0 | 122 | 5.2 |
-| fine ladder | 10 | 7 | 9 | 4 | 0 | 0 | 16 | 0.1 |
-| sensor | 20 | 13 | 19 | 8 | 1 | 0 | 31 | 0.3 |
-| comparator | 13 | 45 | 7 | 9 | -0 | 47 | 67 | 1.6 |
+| input pair | 247 | 149 | 240 | 76 | -145 | 0 | 354 | 33.8 |
+| folding sinks | 205 | 124 | 189 | 72 | -61 | 0 | 308 | 25.5 |
+| PMOS mirror | 189 | 106 | 179 | 60 | -108 | 0 | 266 | 19.0 |
+| cascodes | 34 | 33 | 32 | 13 | -16 | 0 | 57 | 0.9 |
+| tail and bias | 80 | 58 | 73 | 28 | -42 | 0 | 118 | 3.8 |
+| reset switch | 4 | 40 | 60 | 0 | -1 | 0 | 73 | 1.4 |
+| held VCM | 120 | 99 | 105 | 0 | -0 | 0 | 188 | 9.5 |
+| excitation and coarse | 86 | 45 | 77 | 28 | -8 | 0 | 127 | 4.3 |
+| fine ladder | 11 | 8 | 9 | 4 | 0 | 0 | 17 | 0.1 |
+| sensor | 21 | 14 | 20 | 8 | 1 | 0 | 33 | 0.3 |
+| comparator | 12 | 45 | 6 | 8 | -0 | 48 | 68 | 1.2 |
 | phases and logic | 0 | 6 | 0 | 0 | -0 | 0 | 6 | 0.0 |
-| bench | 1 | 23 | 2 | 0 | 0 | 0 | 23 | 0.2 |
+| bench | 1 | 23 | 2 | 0 | 0 | 0 | 23 | 0.1 |
 
