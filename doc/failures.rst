@@ -316,8 +316,8 @@ Both benches now take the bias current as an F-source copy of the current in a v
 kOhm resistor (noiseless), which ramps as the voltage sources do. The sense point then has the pair at
 12.0 uA, OUT 3.6 mV from the held level, and an AC gain of 4.19 mV/fF against 4.14 mV/fF from a transient
 test cycle in the same deck (noise, tt, schematic with the extracted comparator). The model now takes the
-test cycle's gain. The sense phase margin at tt moved from 114.5 degrees at half bias to 110.9 degrees
-with the amplifier of that time (stab, tt).
+test cycle's gain. With the bias fixed the stab bench reads 114.5 degrees in sense and 111.0 degrees in
+reset at tt (clean-clone sign-off run).
 
 Noise estimate counted charge that is not frozen
 ------------------------------------------------
