@@ -235,7 +235,7 @@ with figures that block benches give at the corner it runs at:
    * - Decision noise
      - 300 aF rms
      - noise: estimate from .noise, source by source
-     - 586 aF rms
+     - 572 aF rms
 
 The agreement run uses the corner's nominal trip point and no noise, as the transistor cal has neither.
 C_fb comes from the noise bench's transient test cycle, the same measurement as the cal bench's test
@@ -380,7 +380,7 @@ routed netlist. Misses are listed with the rest.
      - all
    * - Input-referred noise of one decision, estimate from .noise
      - reported (330 aF stretch, own row)
-     - 558 to 610 aF rms (stretch missed)
+     - 558 to 610 aF rms as printed by that run; 546 to 596 aF with the budget's integration fix (stretch missed)
      - all
    * - IN settling before the hold opens
      - 12 uV or less (own row)
@@ -461,28 +461,28 @@ extracted comparator, in aF rms):
      - Gamma (pair alone)
      - Gain (mV/fF)
    * - tt
-     - 586
-     - 380
-     - 489
+     - 572
+     - 374
+     - 477
      - −202
      - 29
-     - 7.74 (3.57)
+     - 7.51 (3.48)
      - 4.14
    * - ss_cold
-     - 558
-     - 358
-     - 473
+     - 546
+     - 353
+     - 463
      - −203
      - 22
-     - 7.23 (3.49)
+     - 7.03 (3.41)
      - 3.71
    * - ff_hot
-     - 610
-     - 412
-     - 488
+     - 596
+     - 406
+     - 477
      - −196
      - 48
-     - 9.19 (3.60)
+     - 8.92 (3.50)
      - 4.49
 
 By contributor at tt, each group adding its parts in power (the cross term removes power):
@@ -500,69 +500,70 @@ By contributor at tt, each group adding its parts in power (the cross term remov
      - Share
    * - Input pair
      - 258
-     - 158
+     - 146
      - 239
-     - 72
-     - 359
+     - 59
+     - 352
      - 38 %
    * - Folding sinks
      - 209
-     - 131
+     - 118
      - 187
-     - 66
-     - 308
+     - 55
+     - 301
      - 28 %
    * - PMOS mirror
      - 178
-     - 103
+     - 94
      - 164
-     - 51
-     - 246
+     - 42
+     - 241
      - 18 %
    * - Held VCM
      - 114
-     - 91
+     - 83
      - 36
      - 0
-     - 150
-     - 7 %
+     - 145
+     - 6 %
    * - Excitation string and coarse drivers
      - 96
-     - 51
+     - 44
      - 85
-     - 29
-     - 141
+     - 23
+     - 138
      - 6 %
    * - Tail and bias
      - 47
-     - 55
+     - 52
      - 39
-     - 22
-     - 82
+     - 19
+     - 80
      - 2 %
    * - Comparator (preamp part 29)
      - 11
-     - 43
+     - 42
      - 5
-     - 7
-     - 54
+     - 6
+     - 53
      - 1 %
    * - Others (cascodes, reset switch, sensor, ladder, logic)
      -
      -
      -
      -
-     - 77
+     - 76
      - 2 %
 
 Both parts behave like kT/C on the 6.6 pF input, so the pair's current does not lower its own share. What
 the amplifier can change is how much its other devices add, expressed as gamma in
 q² τ = γ kT (C_f + C_in)² / g_m over the sense part of the amplifier's devices (τ from the closed loop's
 −3 dB frequency, g_m of one pair device). The pair alone gives about 3.5. The folding sinks (18 uA) and the
-PMOS mirror (6 uA) sit in weak inversion, so their drain noise goes with their current, and they add 0.74
+PMOS mirror (6 uA) sit in weak inversion, so their drain noise goes with their current, and they add 0.73
 and 0.47 times the pair's own power. Cutting the cascode branch to 2 uA lowers the estimate to about
 500 to 550 aF, but every way tried so far also slowed the reset after a SIGN change, which must absorb
-2.5 pC and settle IN to 12 uV before the hold opens:
+2.5 pC and settle IN to 12 uV before the hold opens (estimates from before the integration fix of
+"Noise budget counted a segment twice" in the design failures, about 2.4 % high):
 
 .. list-table::
    :header-rows: 1
@@ -584,14 +585,15 @@ and 0.47 times the pair's own power. Cutting the cascode branch to 2 uA lowers t
      - 610 and 560 aF at tt
      - raised the noise (design failures)
 
-So the design keeps its amplifier, and the budget shows what stops the decision noise at about 0.56 to
-0.61 fF: the sinks' and mirror's current, which the reset's slewing needs. The correlated-double-sampling
+So the design keeps its amplifier, and the budget shows what stops the decision noise at about 0.55 to
+0.60 fF: the sinks' and mirror's current, which the reset's slewing needs. The correlated-double-sampling
 stage of the specification's later work takes the reset part out of the decision instead.
 
 A transient check on transistors (``make noise-check``, doc/records/noise_check.md) injects seeded noise
 currents across the pair, the sinks and the mirror, sized from ``.noise``, and measures the step at the
-strobe over 64 decisions at tt. It measured 327 aF rms against 455 aF that the estimate gives for the
-same six sources, outside the 95 % band of 376 to 535 aF, so the check is a miss and the estimate errs
+strobe over 64 decisions at tt. It measured 327 aF rms against 444 aF that the estimate gives for the
+same six sources (455 aF in its record, from before the integration fix), outside the 95 % band of 367
+to 522 aF, so the check is a miss and the estimate errs
 high for these sources (design failures, "Noise check below its estimate"). The residual sweep draws the
 larger of the two, the estimate.
 
@@ -662,8 +664,9 @@ comparator). The figure that counts is the 99 % point, |mean| + 2.58 sigma, of b
 Every search took 19 cycles, no value in range raised SAT, and the values outside the trim's range (-5,
 -4, +4 and +5 pF) raised it at every corner. The previous record (200 values, the earlier noise estimate
 of 861 to 908 aF) gave 99 % points of 1.82, 1.90 and 2.35 fF. The decision noise is drawn from the
-estimate, which lies above the transient check's scatter (Decision noise), so these figures lean to the
-pessimistic side. The comparator's offset at ff_hot, 1.77 mV of sigma about a mean of 1.30 mV, leaves the
+estimate, which lies above the transient check's scatter (Decision noise), and the sweep drew 586, 558
+and 610 aF, the figures from before the budget's integration fix (2.4 % above the corrected ones), so
+these figures lean to the pessimistic side. The comparator's offset at ff_hot, 1.77 mV of sigma about a mean of 1.30 mV, leaves the
 99 % point above 1 fF there even without noise; the specification judges that sigma at tt and ss_cold
 only.
 
@@ -673,7 +676,7 @@ Known limitations
 - ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
   cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
   run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The decision noise, about 0.56 to 0.61 fF rms per decision (estimate), puts 4 to 14 % of calibrations outside
+- The decision noise, about 0.55 to 0.60 fF rms per decision (estimate), puts 4 to 14 % of calibrations outside
   ±1 fF in the model's sweep, and the comparator's offset at ff_hot puts 5 % there on its own. The transient
   check of the noise measured about 30 % less than the estimate for its sources, which is not explained yet.
 - The model leaves out the channel's own offset before trim; its residual agrees with the transistors'

@@ -377,8 +377,9 @@ noise stays at 558 to 610 aF (noise budget in the datasheet).
 Noise check below its estimate
 ------------------------------
 ``make noise-check`` (tt, 64 decisions, seeded noise currents across the pair, the sinks and the mirror,
-sized from ``.noise``) measured 327 aF rms at the strobe, against 455 aF that the noise bench gives for the
-same six sources and outside the 95 % band of 376 to 535 aF. For these sources the estimate splits into
+sized from ``.noise``) measured 327 aF rms at the strobe, against 444 aF that the noise bench gives for the
+same six sources (455 aF in the record, from before the fix of the next note) and outside the 95 % band
+of 367 to 522 aF. For these sources the estimate splits into
 300 aF of sense part and about 340 aF of frozen charge, and the measured scatter is close to the sense
 part alone. OUT just before the hold moves by 0.085 mV rms and is correlated with the strobe sample by
 -0.47, so the frozen charge is there, but with less weight or with a partial cancellation that the
@@ -386,3 +387,13 @@ estimate does not have. A short deck of trrandom alone showed it white with a 1 
 sizing assumes. Not resolved: the next step is a check with the sources switched on in the sense phase
 alone and in the reset alone. Until then the estimate, the larger figure, is the one the residual sweep
 draws.
+
+Noise budget counted a segment twice
+------------------------------------
+The budget split each spectrum at 10 MHz and 1 GHz by taking whole segments of the frequency grid. The
+grid point that ngspice writes for 10 MHz is 10000000.000000015 Hz, so the segment that ends there fell on
+both sides of the split, and the one at 1 GHz likewise. The estimate read 2.4 % high (586, 558 and 610 aF
+instead of 572, 546 and 596 aF on the runs of ``make noise-budget``). The integral now clips a segment at a
+bound and counts each part once, with a test whose bound lies between grid points. The clean-clone
+sign-off run, the residual sweep and the noise check's record were made before the fix and carry the
+higher figures.

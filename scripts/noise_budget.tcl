@@ -134,22 +134,10 @@ proc budget::group_of {device} {
     return other
 }
 
-# Integrals over the frequency grid with the spectra linear between points. The cross term
-# of two samples T apart integrates sqrt(Sa Sb) cos(2 pi f T) in closed form on each segment,
-# since the cosine turns many times within one segment at high frequency.
-proc budget::segment_sum {frequencies values from to} {
-    set sum 0.0
-    for {set index 1} {$index < [llength $frequencies]} {incr index} {
-        set f1 [lindex $frequencies [expr {$index - 1}]]
-        set f2 [lindex $frequencies $index]
-        if {$f2 <= $from || $f1 >= $to} {
-            continue
-        }
-        set sum [expr {$sum + 0.5 * ([lindex $values [expr {$index - 1}]] + [lindex $values $index]) * ($f2 - $f1)}]
-    }
-    return $sum
-}
-
+# Integrals over the frequency grid with the spectra linear between points, from one frequency to
+# another (a segment that a bound splits counts its part on each side). With a delay T it is the
+# cross term of two samples T apart, the integral of sqrt(Sa Sb) cos(2 pi f T), taken in closed form
+# on each segment, since the cosine turns many times within one segment at high frequency.
 proc budget::cross_sum {frequencies values delay from to} {
     set omega [expr {2.0 * acos(-1) * $delay}]
     set sum 0.0
@@ -159,17 +147,23 @@ proc budget::cross_sum {frequencies values delay from to} {
         if {$f2 <= $from || $f1 >= $to} {
             continue
         }
-        set g1 [lindex $values [expr {$index - 1}]]
-        set g2 [lindex $values $index]
+        set slope [expr {([lindex $values $index] - [lindex $values [expr {$index - 1}]]) / ($f2 - $f1)}]
+        set g1 [expr {[lindex $values [expr {$index - 1}]] + $slope * (max($f1, $from) - $f1)}]
+        set f1 [expr {max($f1, $from)}]
+        set f2 [expr {min($f2, $to)}]
+        set g2 [expr {$g1 + $slope * ($f2 - $f1)}]
         if {$omega * ($f2 - $f1) < 1e-3} {
             set sum [expr {$sum + 0.5 * ($g1 + $g2) * ($f2 - $f1) * cos($omega * 0.5 * ($f1 + $f2))}]
             continue
         }
-        set slope [expr {($g2 - $g1) / ($f2 - $f1)}]
         set sum [expr {$sum + ($g2 * sin($omega * $f2) - $g1 * sin($omega * $f1)) / $omega
             + $slope * (cos($omega * $f2) - cos($omega * $f1)) / ($omega * $omega)}]
     }
     return $sum
+}
+
+proc budget::segment_sum {frequencies values from to} {
+    return [cross_sum $frequencies $values 0 $from $to]
 }
 
 # Figures that the deck prints into noise_figures.txt

@@ -109,6 +109,13 @@ test bench-6 {a strobe that sees a quarter of the sense power} -match near -setu
     file rename -force [file join $run strobe.saved] [file join $run noise_strobe.txt]
 } -result [expr {$single / 2}]
 
+test split-1 {a bound between grid points splits its segment, counted once} -body {
+    source $script
+    set below [budget::segment_sum {1 2 3} {1 1 1} 0 1.5]
+    set above [budget::segment_sum {1 2 3} {1 1 1} 1.5 10]
+    list $below $above
+} -result {0.5 1.5}
+
 test estimate-1 {estimate of one named source} -match near -body {
     lassign [run estimate $run --sources {rsource thermal} --sinc 1e-9] status output
     value $output estimate_af

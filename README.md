@@ -50,7 +50,7 @@ lists every row that is not met, with its figure.
 | Comparator offset sigma, stretch | 1 mV or less | 0.98 mV | cmp_offset | met (stretch) |
 | Comparator DRC and LVS | zero errors, match | zero errors, match (3,684 um2, 171 fF of wiring) | signoff/comparator.toml | met |
 | Charge amplifier phase margin | 60 degrees or more | 106.2 to 119.2 degrees | stab, sense and reset, three corners (sense point at full bias) | met |
-| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 558 to 610 aF rms | noise, source by source, three corners | printed, stretch missed |
+| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 558 to 610 aF rms as printed (546 to 596 aF after the budget's integration fix) | noise, source by source, three corners | printed, stretch missed |
 | IN settling before the hold opens | 12 uV or less | 0.53 to 4.11 uV | cal | met |
 | Held VCM change across PHX | 10 uV or less | 5.4 to 72.4 uV (72.4 uV at ff_hot) | cal | missed, open |
 | Lowest OUT in PHX, span bench | 0.25 V or more | 0.027 V | span, ss_cold | missed, open |
@@ -80,7 +80,7 @@ and no noise, and prints the magnitude of the difference of the two residuals.
 The decision noise is not seen by the transient runs, whose devices are silent. The noise bench estimates
 it source by source from two `.noise` runs, one for the charge that the reset's opening freezes on IN and
 one for OUT at the strobe, combined with the double sampling of the two and referred by the gain of a
-transient test cycle (datasheet, "Decision noise"). It is 558 to 610 aF rms (`make noise-budget`,
+transient test cycle (datasheet, "Decision noise"). It is 546 to 596 aF rms (`make noise-budget` runs,
 schematic with the extracted comparator), close to the ±1 fF residual, and it is the largest known risk
 of the design. Cutting the amplifier's cascode branch lowered it to about 500 to 550 aF but left the
 reset after a SIGN change unsettled, so it was not kept. `make noise-check` measures the same decision on
@@ -161,8 +161,9 @@ machine). `make dnl` (model, schematic of the fine block) gave an LSB of 0.127 t
 0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from
 the schematic with the extracted comparator, 2026-12-23) drew 2000 mismatches a corner with two seed pairs,
 each with a trip point from its corner's 30 offset samples and the noise estimate in every decision
-(586, 558 and 610 aF, the larger against `make noise-check`, which measured 327 aF against its own 455 aF
-estimate and missed its band). Every search took 19 cycles and all values outside the range raised SAT.
+(586, 558 and 610 aF, the budget before its integration fix, 2.4 % above the corrected figures; the
+larger against `make noise-check`, which measured 327 aF against 444 aF estimated for its sources and
+missed its band). Every search took 19 cycles and all values outside the range raised SAT.
 |mean| + 2.58 sigma, the 99 % point, is 1.48, 1.37 and 1.90 fF at tt, ss_cold and ff_hot (1.82, 1.90 and
 2.35 fF in the previous 200-value record), and 0.82, 0.72 and 1.37 fF without the noise; 6.1, 4.3 and
 14.4 % of the values end beyond ±1 fF (datasheet, "Residual spread").
