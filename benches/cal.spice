@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vsup) VDD IN SCK rstn done test
 save sign_s c5_s c4_s c3_s c2_s c1_s c0_s f9_s f8_s f7_s f6_s f5_s f4_s f3_s f2_s f1_s f0_s
-save xchan.out xchan.phr xchan.phx xchan.stb xchan.xamp.xcore.VCM
+save xchan.out SOUT xchan.phr xchan.phx xchan.stb xchan.xamp.xcore.VCM
 tran 5n 23.8u
 meas tran isup avg i(vsup) from=2.8u to=21.5u
 let idd_ua = -isup*1e6
@@ -42,6 +42,7 @@ meas tran code_sign find sign_bit at=22.3u
 meas tran code_coarse find coarse_code at=22.3u
 meas tran code_fine find fine_code at=22.3u
 let out = v(xchan.out)
+let sout = v(SOUT)
 let phr = v(xchan.phr)
 let phx = v(xchan.phx)
 let stb = v(xchan.stb)
@@ -49,6 +50,6 @@ let sck = v(SCK)
 * IN is judged against the held VCM, since that difference is what the reset freezes
 let vcm = v(xchan.xamp.xcore.VCM)
 let in = v(IN) - vcm
-wrdata cal.txt out phr phx stb test sck rstn done in vcm
+wrdata cal.txt out sout phr phx stb test sck rstn done in vcm
 .endc
 .end

@@ -54,4 +54,6 @@ csat sat 0 10f
 csck SCK 0 20f
 ccmp CMP 0 10f
 
-xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN wicaptrim
+xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN SOUT wicaptrim
+* readout pin, loaded by the input of the hub's converter buffer
+csout SOUT 0 20f

@@ -20,7 +20,9 @@ Vin ins 0 pwl(0 {vb} 250n {vb} 252n {vb+s1} 680n {vb+s1} 682n {vb})
 Rin ins inp 3k
 Cin inp 0 300f
 
-xphases vddd 0 clk phr phrb phx stb sck phases
+xphases vddd 0 clk phr phrb phx stb sck phs phsb itim phases
+* the reference timer's 2 uA, which the charge amplifier sinks in the channel
+itim itim 0 pwl(0 0 100n 2u)
 xdut vdda 0 ibcmp inp phr phrb stb cmp comparator
 * logic input that reads CMP
 xload cmpb cmp vddd 0 sg13g2_inv_1

@@ -51,7 +51,9 @@ rf0 zero F0 1k
 csck SCK 0 10f
 ccmp CMP 0 10f
 
-xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN wicaptrim
+xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN SOUT wicaptrim
+* readout pin, loaded by the input of the hub's converter buffer
+csout SOUT 0 20f
 
 * sensor with no mismatch, its 10 fF test capacitor switched in and out inside the
 * resets around counted decisions test_a and test_b
@@ -65,14 +67,16 @@ xsensor EXP EXN IN test 0 mems dcpf=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xchan.out xchan.phr xchan.stb test
+save xchan.out SOUT xchan.phr xchan.phs xchan.stb test
 let stop = stop_time
 setseed $&seed_number
 tran 5n $&stop
 rusage time
 let out = v(xchan.out)
+let sout = v(SOUT)
 let phr = v(xchan.phr)
+let phs = v(xchan.phs)
 let stb = v(xchan.stb)
-wrdata noise_check.txt out phr stb test
+wrdata noise_check.txt sout out phr phs stb test
 .endc
 .end

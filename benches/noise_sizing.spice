@@ -4,6 +4,7 @@
 .include ../spice/coarse.spice
 .include ../spice/fine.spice
 .include ../spice/comparator.spice
+.include ../spice/cdsstage.spice
 .include ../spice/phases.spice
 .include mems.spice
 
@@ -13,13 +14,14 @@ rsup vsup VDD 1
 ibias 0 IBIAS dc 10u
 
 * clock held high, 50 Ohm
-* In sense, IN, the held VCM and the comparator's hold node have no DC path, so the
-* operating point is the end of a transient from power-up (optran). cramp slows CLK
-* to a 3 us rise, so that transient passes through a reset as a real cycle does.
+* In sense, IN, the held VCM, the stage's summing node and the comparator's hold
+* node have no DC path, so the operating point is the end of a transient from
+* power-up (optran). cramp slows CLK to a 3 us rise, so that transient passes
+* through a reset as a real cycle does.
 vclk clks 0 dc {vdd}
 rclk clks CLK 50
 cramp CLK 0 60n
-xph VDD 0 CLK PHR PHRB PHX STB SCK phases
+xph VDD 0 CLK PHR PHRB PHX STB SCK PHS PHSB IBTIM phases
 
 * SIGN flop held in reset
 vrst rsts 0 dc 0
@@ -48,18 +50,20 @@ rf1 low F1 1k
 rf0 low F0 1k
 
 * amplifier with a 0 V source in series with its inverting gate, the noise input
-xamp VDD 0 IBIAS IN gate OUT PHR PHRB IBCMP chargeamp_open
+xamp VDD 0 IBIAS IN gate OUT PHR PHRB IBCMP VREF IBTIM chargeamp_open
 vinj gate IN dc 0 ac 0
 
 * loads on IN and OUT, no mismatch
 xsensor EXP EXN IN low 0 mems dcpf=0
 xcoarse VDD 0 PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN coarse
 xfine VDD 0 PHX F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 IN fine
-xcmp VDD 0 IBCMP OUT PHR PHRB STB CMP comparator
+xstage VDD 0 IBIAS VREF OUT PHS PHSB SOUT cdsstage
+xcmp VDD 0 IBCMP SOUT PHR PHRB STB CMP comparator
 
 * estimated wire loads between the blocks
 CwIN IN 0 50f
 CwOUT OUT 0 20f
+CwSOUT SOUT 0 20f
 
 * scripts/noise_check.tcl places a 1 A probe here across each source device's drain and source.
 
@@ -70,7 +74,7 @@ set num_threads=1
 optran 0 0 0 5n 3.5u 1u
 op
 let vdd_op = v(vsup)
-let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
+let vcm_error = abs(v(xamp.VCM) - v(VREF))
 let state_ok = (v(PHR) lt 0.1*vdd_op) and (v(PHX) gt 0.9*vdd_op) and (vcm_error lt 5m)
 if state_ok = 0
   echo "sense: operating point not in sense, no figures"

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 save VDD SCK start done test
 save sign_s c5_s c4_s c3_s c2_s c1_s c0_s f9_s f8_s f7_s f6_s f5_s f4_s f3_s f2_s f1_s f0_s
-save xchan.out xchan.phr xchan.phx xchan.stb
+save xchan.out SOUT xchan.phr xchan.phx xchan.stb
 tran 5n 43.8u
 
 * codes of both searches, each read in the cycle after its DONE
@@ -41,10 +41,11 @@ meas tran code_sign find sign_bit at=42.3u
 meas tran code_coarse find coarse_code at=42.3u
 meas tran code_fine find fine_code at=42.3u
 let out = v(xchan.out)
+let sout = v(SOUT)
 let phr = v(xchan.phr)
 let phx = v(xchan.phx)
 let stb = v(xchan.stb)
 let sck = v(SCK)
-wrdata retrim.txt out phr phx stb test sck start done
+wrdata retrim.txt out sout phr phx stb test sck start done
 .endc
 .end

@@ -45,7 +45,9 @@ rf0 lsbsrc F0 1k
 csck SCK 0 10f
 ccmp CMP 0 10f
 
-xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN wicaptrim
+xchan VDD 0 IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN SOUT wicaptrim
+* readout pin, loaded by the input of the hub's converter buffer
+csout SOUT 0 20f
 * the test cycle opens at 4.5 us, after two cycles and cycle A
 * the capacitor is switched in and out inside resets
 vtest test 0 pwl(0 0 4.2u 0 4.202u 1 5.2u 1 5.202u 0)

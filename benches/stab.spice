@@ -4,6 +4,7 @@
 .include ../spice/coarse.spice
 .include ../spice/fine.spice
 .include ../spice/comparator.spice
+.include ../spice/cdsstage.spice
 .include ../spice/phases.spice
 .include mems.spice
 
@@ -30,7 +31,7 @@ fbias 0 IBIAS vbiasref -1
 vclk clks 0 dc {ckdc*vdd}
 rclk clks CLK 50
 cramp CLK 0 60n
-xph VDD 0 CLK PHR PHRB PHX STB SCK phases
+xph VDD 0 CLK PHR PHRB PHX STB SCK PHS PHSB IBTIM phases
 
 * SIGN flop held in reset
 vrst rsts 0 dc 0
@@ -61,7 +62,7 @@ rf0 low F0 1k
 * loop broken between IN and the amplifier's inverting gate (Tian's method).
 * The injection source is 0 V at DC, so every DC path of the loop stays and
 * the operating point is that of the closed amplifier.
-xamp VDD 0 IBIAS IN gate OUT PHR PHRB IBCMP chargeamp_open
+xamp VDD 0 IBIAS IN gate OUT PHR PHRB IBCMP vref IBTIM chargeamp_open
 vinj gate IN dc 0 ac 0
 iinj 0 IN dc 0 ac 0
 
@@ -70,12 +71,14 @@ xsensor EXP EXN IN low 0 mems dcpf={dcpf}
 xcoarse VDD 0 PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN coarse
 xfine VDD 0 PHX F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 IN fine
 
-* load on OUT: comparator hold switch and preamp
-xcmp VDD 0 IBCMP OUT PHR PHRB STB CMP comparator
+* load on OUT: the gain stage, and the comparator on its output
+xstage VDD 0 IBIAS vref OUT PHS PHSB SOUT cdsstage
+xcmp VDD 0 IBCMP SOUT PHR PHRB STB CMP comparator
 
 * estimated wire loads between the blocks
 CwIN IN 0 50f
 CwOUT OUT 0 20f
+CwSOUT SOUT 0 20f
 
 .control
 set num_threads=1
@@ -103,7 +106,7 @@ foreach mode 1 0
   * phases and the held VCM must be those of the mode
   op
   let vdd_op = v(vsup)
-  let vcm_error = abs(v(xamp.VCM) - v(xamp.vcmt))
+  let vcm_error = abs(v(xamp.VCM) - v(vref))
   if $mode = 1
     let state_ok = (v(PHR) lt 0.1*vdd_op) and (v(PHX) gt 0.9*vdd_op) and (vcm_error lt 5m)
   else
@@ -127,7 +130,7 @@ foreach mode 1 0
   alter vinj acmag=0
   alter iinj acmag=1
   ac dec 40 1k 10g
-  let ti = (1 + i(vinj))/i(vinj)
+  let ti = -(1 + i(vinj))/i(vinj)
   let tv = {$tvplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)

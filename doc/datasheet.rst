@@ -95,12 +95,17 @@ The SAR logic (module ``wicaptrim_sar``) has the ports below. It is clocked by S
 Operation
 ---------
 
-Every clock cycle is one decision. When CLK falls, the comparator decides on the step that OUT made in
-the sense phase, then the reset closes (PHR) and the sense phase ends (PHX). The logic reads CMP on SCK's
-rise, 3 td after the fall, and moves the codes with nearly the whole reset half-cycle left to absorb them.
-When CLK rises, the comparator's hold opens and keeps OUT's reset level; td later the reset and the VCM
-sample open, and 2 td after that PHX steps the electrodes, the coarse plates and the ladder to their sense
-levels. td is one delay tap, 5.4 ns at ff_hot to 15 ns at ss_cold.
+Every clock cycle is one decision. When CLK falls, the comparator decides on the step that SOUT, the gain
+stage's output, made in the sense phase. Then the reset closes (PHR) and the sense phase ends (PHX). The
+logic reads CMP on SCK's rise, 3 td after the fall, and moves the codes with nearly the whole reset
+half-cycle left to absorb them. When CLK rises, the comparator's hold opens and keeps SOUT's reset level,
+and td later the amplifier's reset and the VCM sample open. The charge that the reset leaves on IN, the
+held VCM's sample and the switch's kick then reach OUT with the sense time constant. The reference timer
+lets them settle for about three time constants before the gain stage's reset opens (PHS falls). That
+instant is the stage's reference: from then on SOUT carries only what OUT does after it, amplified and
+inverted. About 1 ns later PHX steps the electrodes, the coarse plates and the ladder to their sense
+levels, and the step has the rest of the half-cycle to settle before the strobe. td is one delay tap,
+5.4 ns at ff_hot to 15 ns at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +118,17 @@ levels. td is one delay tap, 5.4 ns at ff_hot to 15 ns at ss_cold.
    * - PHR
      - fall + td
      - rise + td
-     - amplifier reset closed, VCM sampled
+     - amplifier reset closed, VCM sampled, comparator latch reset
    * - hold (PHR and STB)
      - fall + td
      - rise
-     - comparator's hold capacitor tracks OUT
+     - comparator's hold capacitor tracks SOUT
+   * - PHS
+     - fall + 2 td
+     - rise + td + timer
+     - gain stage's reset closed
    * - PHX
-     - rise + 3 td
+     - PHS's fall + 1 ns
      - fall + 2 td
      - sense levels on the electrodes, plates and ladder
    * - STB
@@ -130,6 +139,35 @@ levels. td is one delay tap, 5.4 ns at ff_hot to 15 ns at ss_cold.
      - fall + 3 td
      - rise + 3 td
      - logic clock
+
+The timer charges 1.2 pF from a 5 uA copy of IBIAS to an inverter's threshold, about VDD/2. The supply
+and the MIM capacitor spread the same way at the two outer corners, so the delay moves far less than a
+chain of delay taps would (2.8 times from ff_hot to ss_cold). The budget below holds the reference at
+three sense time constants or more after the reset opens and the signal at about seven or more before
+the strobe. The time constants are read from OUT's decay after PHX in cal runs at +0.6 pF, and the timer
+from a deck of the phases block with the charge amplifier's bias (signoff sim and ngspice, schematic with
+the extracted comparator, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - ff_hot
+     - tt
+     - ss_cold
+   * - sense time constant
+     - 43 ns
+     - 45.5 ns
+     - 46.5 ns
+   * - reset opening to reference
+     - 133 ns (3.1)
+     - 146 ns (3.2)
+     - 161 ns (3.5)
+   * - PHX's rise to the strobe
+     - 360 ns (8.4)
+     - 344 ns (7.6)
+     - 320 ns (6.9)
 
 Calibration sequence
 --------------------
@@ -155,6 +193,55 @@ must stay low for at least one clock cycle.
    with RST_N and DONE below. Each spike is one decision's step. The steps shrink as the search closes
    in, and the last two cycles are the residual cycle and the test cycle with 10 fF added.
 
+Readout
+-------
+
+After DONE the codes stay put and SOUT is the channel's output for the hub's converter. Each cycle's
+reading is SOUT 1 ns before the strobe less SOUT when the comparator's hold opens, the same difference
+that the comparator judges during the search, so the trim leaves it at the comparator's trip point for
+zero signal. The stage inverts: a capacitance added to the positive sensor half raises SOUT. SOUT rests
+near 0.3 VDD and swings from about 0.1 V to 0.7 V. The converter's input should load the pin with no more
+than about 20 fF, which the benches assume.
+
+The readout bench calibrates the channel at +0.6 pF with the SAR logic and then switches signal capacitors
+of +2, +10, +20, +30, -2, -10, -20 and -30 fF onto the sensor halves, one a cycle. The gain is the
+least-squares slope of the points of 10 fF or less, and the linear range is the largest signal that, with
+every smaller one of both signs, reads within 1 % (or 0.05 fF) of that line (readout bench, signoff sim,
+schematic with the extracted comparator, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ff_hot
+     - tt
+     - ss_cold
+   * - gain at SOUT
+     - 13.9 mV/fF
+     - 13.5 mV/fF
+     - 12.3 mV/fF
+   * - error at +10 / -10 fF
+     - -0.12 / -0.11 fF
+     - -0.04 / -0.04 fF
+     - +0.03 / +0.02 fF
+   * - error at +20 / -20 fF
+     - -2.05 / +2.88 fF
+     - -0.56 / +2.86 fF
+     - -0.03 / +2.20 fF
+   * - linear range
+     - 2 fF
+     - 10 fF
+     - 10 fF
+   * - SOUT at the strobe, lowest and highest
+     - 0.11 to 0.70 V
+     - 0.09 to 0.72 V
+     - 0.07 to 0.69 V
+
+The stage's OTA has an open-loop gain of only about 24, so the gain bends as SOUT leaves its rest level.
+That costs 1.2 % at 10 fF at ff_hot, and at 20 fF SOUT nears its lower rail. The readout noise is the
+decision noise of the section below, since a reading is one decision's difference.
+
 Logic interface timing
 ----------------------
 
@@ -173,8 +260,8 @@ are also the constraints of its OpenROAD flow (td is 5.4 ns at ff_hot and 15 ns 
      - the comparator decides at CLK's fall and settles within 2 ns
    * - SIGN, C5 to C0, F9 to F0
      - must settle within 480 ns after the SCK rise, may change from the SCK rise on
-     - the channel takes a code at PHX's rise, 500 ns after SCK, behind about 20 ns of buffers and
-       drivers, and last used the old one at PHX's fall, td before SCK
+     - the channel takes a code at PHX's rise, about 630 ns after SCK, behind about 20 ns of buffers
+       and drivers, and last used the old one at PHX's fall, td before SCK
    * - DONE, SAT
      - settle within 500 ns after the SCK rise
      - read by the system's logic in the next half cycle

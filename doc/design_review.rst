@@ -481,3 +481,140 @@ ff_hot with the 14 uA sinks), the cascode currents and the poles of the folding 
 frozen-charge output of the noise bench and its gain, which agreed with the transient test cycle within
 0.3 %, the residuals, cycles and supply current of the cal runs, the span and step at ss_cold, and the CI
 time of the cal runs.
+
+Review of the correlated-double-sampling gain stage
+---------------------------------------------------
+
+The first form of the gain stage put a switched-capacitor stage (Cs 100 fF, Cfs 25 fF, a five-transistor
+OTA) between OUT and the comparator, and moved the charge amplifier's reset to end at an RC timer about
+280 ns after it began, so that the stage could take its reference at R + td with the frozen charge settled
+on OUT. The plan went to a fresh reviewer with the specification alone, who built it in a copy and ran
+transients of the channel with fixed codes at the three corners and at ss devices, 85 C and 1.08 V with
+slow and with fast passives, a timer deck over 27 supply and temperature points, and .noise in sense
+(schematic with the extracted comparator). The first, second and fourth rows changed the plan: the reset
+stays where it was, and a timer from the bias current delays the stage's reference and PHX instead
+(next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The sense part of the noise is 374 / 353 / 406 aF at tt / ss_cold / ff_hot, not about 300 aF.
+       Taken twice, 492 ns apart, and weighted by 2(1 - cos 2 pi f T), it gives 479 aF at tt and 499 aF
+       at ff_hot, so with the stage's own terms the decision would be about 486 aF against the 450 aF
+       aimed at. At 450 aF, 2.58 sigma alone is 1.16 fF.
+     - Blocks the noise aim
+     - None in this change. The noise bench now estimates the double-sampled decision (datasheet,
+       "Noise"), and the aim stays open with its figure. More capacitance at OUT lowers the sense part,
+       within the seven-time-constant budget.
+     - Rows ``input_noise`` and ``decision_noise`` (noise, every corner); ``make noise-check``.
+   * - With the reset ended by the timer, IN misses the IN settling row: 13.6 / 3.1 / 55.6 uV after a
+       fine decision at tt / ss_cold / ff_hot, and 0.3 to 5.3 mV after a SIGN change.
+     - Blocks ``in_settle``
+     - The reset keeps its clock edges (F + td to R + td). The stage's reference and PHX move instead.
+     - Row ``in_settle`` (cal at every corner and mismatch).
+   * - The RC timer spreads 1.52 times with the passives (229 to 348 ns), so the reference wait falls to
+       2.3 sense time constants at ss devices, 85 C, 1.08 V, and 10.4 % of a step on the held VCM reaches
+       the decision.
+     - Must be handled
+     - The timer charges a MIM capacitor from a copy of the bias current to an inverter's threshold, so
+       supply and capacitor spread cancel at ss_cold and ff_hot.
+     - Rows ``cds_reject_in`` and ``cds_reject_vcm`` (noise bench, every corner).
+   * - The sense time constant is 50 to 57 ns at the corners (61 to 67 ns at ss devices, 85 C, 1.08 V),
+       not 45 ns, because the stage's Cs loads OUT about as much as the comparator did.
+     - Degrades margin
+     - Cs is 50 fF and Cfs 12.5 fF. The budget uses time constants read from cal runs of the changed
+       channel.
+     - cal at every corner (OUT's decay after PHX, read by hand; table in the datasheet).
+   * - The stage gains -2.83 to -3.00, not -4: the OTA's open-loop gain is about 26 dB.
+     - Degrades margin
+     - Longer devices gave no more than 29 dB, because the mirror's output sits near 0.35 V. The gain is
+       taken from each cal run's test cycle, and the stage's own bench reports it.
+     - Rows ``stage_gain`` and ``readout_gain``; every cal run's test cycle.
+   * - The new edge falls outside the time-step guard, where the known NaN runaway can stop a cal run.
+     - Must be handled
+     - The guard also covers 120 to 220 ns after each clock rise.
+     - Every cal, span and retrim run.
+   * - The model and the step script assume the ideal stage gain.
+     - Must be handled
+     - The model carries the stage's gain and its stored offset from the noise bench's test cycles, and
+       the step script refers SOUT's step by the test cycle's gain.
+     - Row ``model_agreement``; step script tests ``cal-1`` to ``cal-11``.
+   * - The IN settling window ended 1 ns before PHR's fall and caught the switch turning off.
+     - Minor
+     - Not needed once the reset keeps its edges: the window still ends 1 ns before the hold opens, td
+       before PHR falls.
+     - Row ``in_settle``.
+   * - Supply current rises to 223 uA at tt.
+     - Minor
+     - None. The limit is 300 uA.
+     - Row ``idd_cal``.
+
+The reviewer found the VREF kick, the railing of SOUT in the coarse trials and its recovery (0.045 fF at
+most in the next decision), the comparator's hold and latch on the stage's output, CMP's polarity and the
+stage's opening kick (0.1 to 0.2 fF, trimmed with the rest) sound.
+
+Review of the gain stage with the reference timer
+-------------------------------------------------
+
+The changed plan kept the reset on its clock edges and gave the phases block a timer that starts when the
+reset opens and, about 150 ns later, opens the stage's reset (PHS) and raises PHX. It went to a second
+fresh reviewer with the specification and the plan alone, who ran cal runs at ss_cold and at three
+crossings and a short deck of the channel with fixed codes at six corners and crossings (schematic with
+the extracted comparator). The stage then had Cfs of 12.5 fF and the time-step guard its first window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The trip falls 128 ns after the rise at ff devices, 85 C and 1.08 V, outside the guard's window
+       (then 140 to 240 ns), and the cal run there stopped with "timestep too small" at R + 125 ns.
+     - Blocks at the crossing
+     - The guard covers 110 to 230 ns after each rise. With a wider guard the reviewer's run at that
+       crossing completed (residual -0.134 fF, 19 cycles).
+     - Every cal, retrim, span and readout run; ``make crossings``.
+   * - The stage gains 2.5 to 2.7 (SOUT 7.8 to 12.3 mV/fF at six corners and crossings): the OTA's gain
+       is 15 to 17 and 40 to 53 fF of parasitic on the summing node leave a loop gain near 2.
+     - Blocks ``stage_gain``
+     - Cfs of 10 fF: 12.2 to 14.1 mV/fF at the three corners (stage bench). A loop gain of 20 needs a
+       cascoded or two-stage OTA, which the 0.3 VDD rest level leaves no room for (design failures, "Gain
+       stage gains 2.7, not 4").
+     - Rows ``stage_gain`` and ``readout_gain``.
+   * - SOUT still moves in the last 50 ns before the strobe, 113 to 697 aF in a 10 fF cycle and up to
+       1785 aF in a balanced one: OUT swings 250 to 370 mV at every PHX rise (the idle plates on the
+       excitation rails) and settles with about 48 ns, and the window is 6.5 to 7.5 time constants.
+     - Blocks ``stage_settle``
+     - None in this change. Matching the plate and sensor edges at PHX's rise would shrink the excursion
+       at its source; the row stays open (``signoff/pending``).
+     - Row ``stage_settle`` (stage bench, every corner).
+   * - The timer follows the supply and the MIM capacitors, not the sense time constant, so the wait is
+       2.5 to 4.0 time constants and the window 5.6 to 7.8 over the corners and crossings.
+     - Degrades margin
+     - None. The shares that reach the decision stay within 10 % everywhere (0.5 to 5.4 % from IN and
+       2.1 to 7.6 % from the held VCM in the reviewer's deck).
+     - Rows ``cds_reject_in`` and ``cds_reject_vcm`` (noise bench, every corner).
+   * - With 490 to 520 aF of decision noise, |mean| + 2.58 sigma cannot reach 1 fF.
+     - Must be handled
+     - None. The noise aim and the 99 % point stay open with their figures (``signoff/pending``).
+     - ``make sweep``; rows ``input_noise`` and ``decision_noise``.
+   * - The stage and the timer add about 30 uA, not 20 uA.
+     - Minor
+     - The datasheet gives the measured current.
+     - Row ``idd_cal``.
+   * - The plan gave the wait as 157 to 199 ns, its own table 133 to 161 ns.
+     - Minor
+     - Corrected in the datasheet's budget table.
+     - None.
+
+The reviewer found sound the residuals and cycles of its cal runs, the recovery after a railed trial
+(17 aF or less, 24 aF at ss devices, 85 C and 1.08 V), CMP's timing and polarity, the comparator's hold on
+SOUT, the stage's opening kick (2.1 to 6.9 mV at SOUT, the same in every cycle within 0.2 mV), the stage's
+headroom and the stability of its reference.

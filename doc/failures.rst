@@ -377,16 +377,14 @@ noise stays at 558 to 610 aF (noise budget in the datasheet).
 Noise check below its estimate
 ------------------------------
 ``make noise-check`` (tt, 64 decisions, seeded noise currents across the pair, the sinks and the mirror,
-sized from ``.noise``) measured 327 aF rms at the strobe, against 444 aF that the noise bench gives for the
-same six sources (455 aF in the record, from before the fix of the next note) and outside the 95 % band
-of 367 to 522 aF. For these sources the estimate splits into
-300 aF of sense part and about 340 aF of frozen charge, and the measured scatter is close to the sense
-part alone. OUT just before the hold moves by 0.085 mV rms and is correlated with the strobe sample by
--0.47, so the frozen charge is there, but with less weight or with a partial cancellation that the
-estimate does not have. A short deck of trrandom alone showed it white with a 1 ns correlation, as the
-sizing assumes. Not resolved: the next step is a check with the sources switched on in the sense phase
-alone and in the reset alone. Until then the estimate, the larger figure, is the one the residual sweep
-draws.
+sized from ``.noise``) measures the decision's scatter on transistors. Before the gain stage it read 327 aF
+rms against 444 aF estimated for the same six sources. With the stage the decision is SOUT's step, and it
+reads 325 aF against 415 aF (95 % band 343 to 488 aF), again a miss below the band. A diagnostic run with
+the sources switched on only in the sense phase, and then only in the reset (20 decisions each, seed 11),
+read 335 aF against 414 aF and 16.5 aF against 22.9 aF, and the two add up to the full run within
+10 aF. So the frozen charge behaves as the budget says, and the whole shortfall is in the sense phase:
+most likely in the estimate's reference sample, whose 138 aF above 10 MHz the switch's opening may not
+take in full. That is not shown. Until it is, the residual sweep draws the estimate, the larger figure.
 
 Noise budget counted a segment twice
 ------------------------------------
@@ -397,3 +395,58 @@ instead of 572, 546 and 596 aF on the runs of ``make noise-budget``). The integr
 bound and counts each part once, with a test whose bound lies between grid points. The clean-clone
 sign-off run, the residual sweep and the noise check's record were made before the fix and carry the
 higher figures.
+
+Early reset end failed the IN settling row
+------------------------------------------
+The first form of the gain stage ended the charge amplifier's reset at an RC timer about 280 ns after it
+began, so that the stage's reference at R + td came three sense time constants after the reset opened.
+The cal run at tt (signoff sim, schematic with the extracted comparator) read 30 to 1022 uV on the IN
+settling row: IN still decays with about 35 ns at the end of a 274 to 300 ns reset, and the reset after
+the SIGN decision starts 0.23 V away. A wider reset switch (6 um) and a stiffer VCM string (3 kOhm units)
+did not help enough (16 to 350 uV). The design review of that form found the same at every corner
+("Review of the correlated-double-sampling gain stage"). Fix: the reset keeps its clock edges, and a
+timer delays the stage's reference and PHX instead.
+
+Cal runs stopped at the reference timer's trip
+----------------------------------------------
+The first cal runs with the reference timer stopped with "timestep too small" at ss_cold in all five
+runs, each at R + 221 ns, where the trip opens the stage's switch and PHX rises, outside the time-step
+guard's windows after the clock edges. Fix: the guard also keeps 1 ns breakpoints from 120 to 220 ns
+after each rise, where the trip falls at every corner (139 to 176 ns).
+
+Reference timer spread by its bias copy
+---------------------------------------
+The timer first took 2 uA from a 0.4 um wide NMOS copy of IBIAS. In a deck of the phases block with the
+charge amplifier's bias it tripped 140 ns after the clock's rise at ff_hot and 221 ns at ss_cold, against
+156 to 186 ns with an ideal 2 uA sink, so the narrow copy's current moved with the corner. Fix: a 1 um
+copy (5 uA, the comparator's own size) and 1.2 pF. The trip now falls 133, 146 and 161 ns after the
+reset opens at ff_hot, tt and ss_cold.
+
+Gain stage gains 2.7, not 4
+---------------------------
+With Cs of 50 fF and Cfs of 12.5 fF the stage gained 2.5 to 2.8 in cal runs (test cycle), and its
+open-loop gain was 24 to 29 dB in an AC deck of the stage alone at the three corners, whatever the
+lengths (pair L of 0.5 to 2 um, mirror L of 1 to 4 um). SOUT rests at 0.3 VDD, so the mirror's output
+device sits near 0.35 V, where its conductance stays near 1.5 uS at 5 uA. A cascoded load would leave SOUT
+no room below its rest level. The stage is kept with this gain, Cfs went to 10 fF for about 3.2, and the
+cal and readout benches take the gain from their own test cycles.
+
+Decision noise with the gain stage
+----------------------------------
+The stage's reference takes out the charge that the reset freezes on IN and the held VCM's sample (485 aF
+in full at tt, 31 aF left after the reference), but the decision noise fell only from 572 to 531 aF at tt
+(noise bench, schematic with the extracted comparator). The reference samples OUT's sense noise a second
+time, through Cs alone, so its wideband part is not filtered as the strobe's is by the stage and the
+preamp: the reference part is 433 aF against 381 aF for the strobe, and only the part below a few MHz
+cancels between the two. Three attempts, each with the noise bench at tt (and the other corners where
+given):
+
+- Cs 50 fF and Cfs 12.5 fF, stage gain 2.6 to 2.8: 531, 504 and 576 aF at tt, ss_cold and ff_hot.
+- Cfs 10 fF, stage gain 3.1 to 3.3, which divides the stage's and the comparator's shares further: 529, 502
+  and 576 aF.
+- A 100 kOhm rppd ahead of Cs (5 ns with 50 fF) to limit the reference's bandwidth: 531 aF at tt, since
+  the resistor's own kT/C on Cs, taken at both samples, adds about what it removes.
+
+The 450 aF aimed at would need less of OUT's wideband noise, that is more capacitance at OUT with more
+transconductance to keep the sense time constant, which the timing budget holds near 45 ns. The design
+keeps Cfs at 10 fF and no resistor, and the row stays open with its figures.

@@ -6,7 +6,7 @@ namespace eval model {
     variable usage "usage: model.tcl agree | span | params"
 
     # Blocks whose netlists signoff supplies; a bench's own include of one of them is dropped
-    variable leaf_cells {chargeamp coarse fine comparator phases}
+    variable leaf_cells {chargeamp coarse fine comparator phases cdsstage}
 
     # Transistor cal of the agreement run, away from the coarse steps
     variable mismatch_pf 0.6
@@ -264,13 +264,19 @@ proc model::block_parameters {} {
     return $arguments
 }
 
-# Noise bench: the cal cycle's charge gain and the decision noise from the spectra; comparator
-# bench: its trip point at this corner
+# Noise bench: the cal cycle's charge gain, the gain stage's gain and stored offset, and the decision
+# noise from the spectra; comparator bench: its trip point at this corner. The stage's offset is what
+# its step holds beyond -gain times OUT's step in the same cycle.
 proc model::channel_parameters {} {
     variable root
     variable work
     set noise [figures noise]
     set gain [figure $noise noise charge_gain_cal_v_per_fc]
+    set stage_gain [figure $noise noise stage_gain]
+    if {$stage_gain <= 0.0} {
+        fail "noise bench: stage gain $stage_gain is not positive"
+    }
+    set stage_offset [expr {[figure $noise noise decision_a_mv] + $stage_gain * [figure $noise noise step_a_mv]}]
     if {[catch {exec tclsh [file join $root scripts noise_budget.tcl] bench [file join $work noise] 2>@1} budget]} {
         fail "noise_budget.tcl: $budget"
     }
@@ -278,7 +284,8 @@ proc model::channel_parameters {} {
         || ![string is double -strict $decision_noise]} {
         fail "noise_budget.tcl printed no input_noise_af"
     }
-    set arguments [list +c_fb_ff=[expr {1.0 / $gain}] +noise_af=$decision_noise]
+    set arguments [list +c_fb_ff=[expr {1.0 / $gain}] +noise_af=$decision_noise \
+        +stage_gain=$stage_gain +stage_offset_mv=$stage_offset]
     set comparator [figures cmp_offset]
     lappend arguments +trip_mv=[figure $comparator cmp_offset offset_mv]
     return $arguments
@@ -335,7 +342,7 @@ proc model::mode_params {} {
     write_file [file join $work model.args] [join $arguments \n]\n
     set lines {}
     foreach argument $arguments {
-        if {[regexp {^\+(swing_p_v|c_off_ff|c_fb_ff|trip_mv|noise_af)=(\S+)$} $argument -> key value]} {
+        if {[regexp {^\+(swing_p_v|c_off_ff|c_fb_ff|stage_gain|stage_offset_mv|trip_mv|noise_af)=(\S+)$} $argument -> key value]} {
             lappend lines "$key = $value"
         }
     }

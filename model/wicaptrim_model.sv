@@ -1,8 +1,9 @@
 // Real-number model of the wicaptrim channel around the SAR logic. Each SCK fall is one sense phase:
 // the sensor halves, the steered coarse units and the ladder's move on Coff put a charge on IN, OUT
-// steps by that charge over the effective feedback capacitance, and the comparator judges the step
-// against its trip point with a seeded random noise term. The defaults are the design's values; the
-// model bench replaces them through plusargs with figures that block benches measured at one corner.
+// steps by that charge over the effective feedback capacitance, the gain stage inverts and amplifies
+// the step and adds its own stored offset, and the comparator judges SOUT's step against its trip
+// point with a seeded random noise term. The defaults are the design's values; the model bench
+// replaces them through plusargs with figures that block benches measured at one corner.
 
 module wicaptrim_model (
     input  logic       sck,
@@ -36,7 +37,12 @@ module wicaptrim_model (
     // default is the ideal amplifier, and the model bench sets it from the measured charge gain
     real c_fb_ff = 160.0;
 
-    // Comparator: trip point of OUT's step and rms decision noise, referred to the sensor in aF
+    // Gain stage: SOUT's step is -stage_gain times OUT's step plus stage_offset_mv, which holds its
+    // switch's charge and what OUT moves between the comparator's hold and the stage's reference
+    real stage_gain = 4.0;
+    real stage_offset_mv = 0.0;
+
+    // Comparator: trip point of SOUT's step and rms decision noise, referred to the sensor in aF
     real trip_mv = 0.0;
     real noise_af = 300.0;
     int  seed = 1;
@@ -78,6 +84,8 @@ module wicaptrim_model (
         if ($value$plusargs("coarse_s1_b5_fc=%f", value)) coarse_fc[1][5] = value;
         if ($value$plusargs("c_off_ff=%f", value)) c_off_ff = value;
         if ($value$plusargs("c_fb_ff=%f", value)) c_fb_ff = value;
+        if ($value$plusargs("stage_gain=%f", value)) stage_gain = value;
+        if ($value$plusargs("stage_offset_mv=%f", value)) stage_offset_mv = value;
         if ($value$plusargs("trip_mv=%f", value)) trip_mv = value;
         if ($value$plusargs("noise_af=%f", value)) noise_af = value;
         void'($value$plusargs("seed=%d", seed));
@@ -142,8 +150,9 @@ module wicaptrim_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
     endfunction
 
-    // One decision per sense phase
-    real step_mv;
+    // One decision per sense phase. The comparator is high when SOUT's step is below its trip point,
+    // and CMP, its complement, is high above it.
+    real step_mv, stage_step_mv;
 
     initial cmp = 1'b0;
 
@@ -152,9 +161,17 @@ module wicaptrim_model (
         charge_fc = net_fc(mismatch_pf, sign, coarse, fine);
         noise_fc = (noise_af > 0.0) ? noise_af / 1000.0 * swing_p_v * normal() : 0.0;
         step_mv = -(charge_fc + noise_fc) / c_fb_ff * 1000.0;
-        cmp <= (step_mv < trip_mv);
+        stage_step_mv = -stage_gain * step_mv + stage_offset_mv;
+        cmp <= (stage_step_mv > trip_mv);
     end
 
-    always @(sck or sign or coarse or fine or mismatch_pf) net_ff = net_fc(mismatch_pf, sign, coarse, fine) / swing_p_v;
+    // The readout is SOUT's step, so the residual holds the stage's offset, referred to the sensor
+    // through both gains
+    function automatic real readout_ff(logic side, logic [5:0] coarse_code, logic [9:0] fine_code);
+        return net_fc(mismatch_pf, side, coarse_code, fine_code) / swing_p_v
+            + stage_offset_mv / (stage_gain * swing_p_v / c_fb_ff * 1000.0);
+    endfunction
+
+    always @(sck or sign or coarse or fine or mismatch_pf) net_ff = readout_ff(sign, coarse, fine);
 
 endmodule

@@ -18,6 +18,7 @@ namespace eval budget {
         {excitation and coarse} {xcoarse.*}
         {fine ladder}           {xfine.*}
         {sensor}                {xsensor.*}
+        {gain stage}            {xstage.*}
         {comparator}            {xcmp.*}
         {phases and logic}      {xph.* xsign.*}
         {bench}                 {*}
@@ -178,8 +179,8 @@ proc budget::deck_figures {folder} {
         }
         dict set figures $name $value
     }
-    foreach name {gain_cal_mv_per_ff gain_ac_mv_per_ff excitation_v preamp_gain frozen_time_ns
-        sense_f3db_hz pair_gm_us cin_pf} {
+    foreach name {gain_sout_mv_per_ff gain_cal_mv_per_ff excitation_v preamp_gain reference_time_ns
+        stage_gain eps_in_pct eps_vcm_pct sense_f3db_hz pair_gm_us cin_pf} {
         if {![dict exists $figures $name]} {
             fail "noise_figures.txt has no $name"
         }
@@ -205,8 +206,8 @@ proc budget::temperature {folder} {
     fail "run.sp of $folder has no .temp line, nor a header with one"
 }
 
-# The preamp's response to OUT over its gain at 10 kHz, squared, on the noise grid (the deck's
-# noise_strobe.txt), or ones where the strobe is taken at OUT itself
+# The preamp's response to SOUT over its gain at 10 kHz, squared, on the noise grid (the deck's
+# noise_strobe.txt), or ones where the strobe is taken at SOUT itself (mode out)
 proc budget::strobe_weights {folder frequencies mode} {
     if {$mode eq "out"} {
         return [lrepeat [llength $frequencies] 1.0]
@@ -227,21 +228,25 @@ proc budget::strobe_weights {folder frequencies mode} {
     return $weights
 }
 
-# Per source: the power of its sense, frozen and preamp parts, in V^2 at OUT, below and above
-# split_hz, the cross term of the sense and frozen parts, and the total. The two parts of one
-# source are taken to cancel at low frequency, as every slow disturbance sits in both samples.
+# Per source, in V^2 at SOUT: the strobe's sample in sense, the stage's reference sample and the
+# preamp's own noise, each below and above split_hz; the cross term of the two samples; the charge
+# that the amplifier's reset froze, through the stage's gain, in full and as far as the reference
+# leaves it uncancelled; and the total. The two samples of one source are taken to cancel at low
+# frequency, as every slow disturbance sits in both.
 # Options: sources (device kind pairs to keep, all when empty) and sinc (hold time of a
 # sample-and-hold source, whose spectrum the transient check sees through sinc^2).
 proc budget::analyse {folder args} {
     set options [dict merge {sources {} sinc 0 split_hz 1e7 top_hz 1e10 strobe preamp} $args]
     set figures [deck_figures $folder]
-    set delay [expr {[dict get $figures frozen_time_ns] * 1e-9}]
+    set delay [expr {[dict get $figures reference_time_ns] * 1e-9}]
     set preamp [dict get $figures preamp_gain]
-    if {$preamp <= 0 || $delay <= 0} {
-        fail "noise_figures.txt: preamp gain $preamp, delay $delay"
+    set stage_gain [dict get $figures stage_gain]
+    if {$preamp <= 0 || $delay <= 0 || $stage_gain <= 0} {
+        fail "noise_figures.txt: preamp gain $preamp, delay $delay, stage gain $stage_gain"
     }
+    set eps [uncancelled $figures]
     set parts {}
-    foreach part {sense reset preamp} {
+    foreach part {sense stage reset preamp} {
         set columns [columns [read_raw [file join $folder noise_$part.raw]]]
         if {![dict exists $columns frequency]} {
             fail "noise_$part.raw has no frequency"
@@ -249,7 +254,7 @@ proc budget::analyse {folder args} {
         dict set parts $part $columns
     }
     set frequencies [dict get $parts sense frequency]
-    foreach part {reset preamp} {
+    foreach part {stage reset preamp} {
         if {[dict get $parts $part frequency] ne $frequencies} {
             fail "noise_$part.raw has another frequency grid"
         }
@@ -265,8 +270,11 @@ proc budget::analyse {folder args} {
     set kept [dict get $options sources]
 
     set table {}
-    set names [lsort -unique [concat [dict keys [dict get $parts sense]] [dict keys [dict get $parts reset]]]]
-    foreach name $names {
+    set names {}
+    foreach part {sense stage reset} {
+        lappend names {*}[dict keys [dict get $parts $part]]
+    }
+    foreach name [lsort -unique $names] {
         if {![string match onoise_* $name]} {
             continue
         }
@@ -287,16 +295,15 @@ proc budget::analyse {folder args} {
             }
         }
         set spectra {}
-        foreach part {sense reset preamp} {
+        foreach part {sense stage reset preamp} {
             set density {}
             if {[dict exists $parts $part $name] && ($part ne "preamp" || [group_of $device] eq "comparator")} {
                 foreach value [dict get $parts $part $name] weight $weights seen $strobe {
                     set power [expr {$value * $value * $weight}]
-                    if {$part eq "sense"} {
-                        set power [expr {$power * $seen}]
-                    }
-                    if {$part eq "preamp"} {
-                        set power [expr {$power / ($preamp * $preamp)}]
+                    switch -- $part {
+                        sense { set power [expr {$power * $seen}] }
+                        reset { set power [expr {$power * $stage_gain * $stage_gain}] }
+                        preamp { set power [expr {$power / ($preamp * $preamp)}] }
                     }
                     lappend density $power
                 }
@@ -306,20 +313,21 @@ proc budget::analyse {folder args} {
             dict set spectra $part $density
         }
         set geometric {}
-        foreach s [dict get $spectra sense] r [dict get $spectra reset] {
-            lappend geometric [expr {sqrt($s * $r)}]
+        foreach a [dict get $spectra sense] b [dict get $spectra stage] {
+            lappend geometric [expr {sqrt($a * $b)}]
         }
         set row [dict create device $device kind $kind group [group_of $device]]
-        foreach part {sense reset preamp} {
+        foreach part {sense stage reset preamp} {
             dict set row ${part}_low [segment_sum $frequencies [dict get $spectra $part] 0 $split]
             dict set row ${part}_high [segment_sum $frequencies [dict get $spectra $part] $split $top]
         }
         dict set row cross [expr {-2.0 * [cross_sum $frequencies $geometric $delay 0 $top]}]
+        dict set row frozen [expr {$eps * $eps * ([dict get $row reset_low] + [dict get $row reset_high])}]
         dict set row total [expr {[dict get $row sense_low] + [dict get $row sense_high]
-            + [dict get $row reset_low] + [dict get $row reset_high] + [dict get $row cross]
-            + [dict get $row preamp_low] + [dict get $row preamp_high]}]
-        set above 0.0
-        foreach part {sense reset preamp} {
+            + [dict get $row stage_low] + [dict get $row stage_high] + [dict get $row cross]
+            + [dict get $row frozen] + [dict get $row preamp_low] + [dict get $row preamp_high]}]
+        set above [expr {$eps * $eps * [segment_sum $frequencies [dict get $spectra reset] 1e9 $top]}]
+        foreach part {sense stage preamp} {
             set above [expr {$above + [segment_sum $frequencies [dict get $spectra $part] 1e9 $top]}]
         }
         dict set row above_1ghz $above
@@ -333,11 +341,23 @@ proc budget::analyse {folder args} {
     return [list $figures $table]
 }
 
-# V^2 at OUT to aF rms through the cal cycle's gain
+# Fraction of the frozen charge that reaches SOUT after the stage's reference, the larger of the
+# two test pulses'. One weight serves both, because IN and the held VCM move together in reset
+# and only their difference is frozen; two weights would count that common part.
+proc budget::uncancelled {figures} {
+    set in [dict get $figures eps_in_pct]
+    set vcm [dict get $figures eps_vcm_pct]
+    if {$in < 0 || $vcm < 0 || $in > 100 || $vcm > 100} {
+        fail "noise_figures.txt: uncancelled fractions $in % and $vcm %"
+    }
+    return [expr {max($in, $vcm) / 100.0}]
+}
+
+# V^2 at SOUT to aF rms through the test cycle's gain at SOUT
 proc budget::attofarad {power figures} {
-    set gain [expr {[dict get $figures gain_cal_mv_per_ff] * 1e-6}]
+    set gain [expr {[dict get $figures gain_sout_mv_per_ff] * 1e-6}]
     if {$gain <= 0} {
-        fail "cal cycle gain [dict get $figures gain_cal_mv_per_ff] mV/fF"
+        fail "test cycle gain at SOUT [dict get $figures gain_sout_mv_per_ff] mV/fF"
     }
     return [expr {($power < 0 ? -1 : 1) * sqrt(abs($power)) / $gain}]
 }
@@ -363,15 +383,17 @@ proc budget::bench_lines {folder} {
     }
     set lines {}
     lappend lines "input_noise_af = [format %.2f [attofarad $total $figures]]"
-    foreach part {sense reset preamp} {
+    foreach part {sense stage reset preamp} {
         set power [expr {[sum_rows $table ${part}_low] + [sum_rows $table ${part}_high]}]
         lappend lines "${part}_part_af = [format %.2f [attofarad $power $figures]]"
     }
+    lappend lines "frozen_part_af = [format %.2f [attofarad [sum_rows $table frozen] $figures]]"
+    lappend lines "eps_pct = [format %.2f [expr {100.0 * [uncancelled $figures]}]]"
     lappend lines "cross_af = [format %.2f [attofarad [sum_rows $table cross] $figures]]"
     lappend lines "above_1ghz_af = [format %.2f [attofarad [sum_rows $table above_1ghz] $figures]]"
 
     set kelvin [temperature $folder]
-    set charge_per_volt [expr {[dict get $figures excitation_v] * 1e-18 / ([dict get $figures gain_cal_mv_per_ff] * 1e-6)}]
+    set charge_per_volt [expr {[dict get $figures excitation_v] * 1e-18 / ([dict get $figures gain_sout_mv_per_ff] * 1e-6)}]
     set tau [expr {1.0 / (2 * acos(-1) * [dict get $figures sense_f3db_hz])}]
     set gm [expr {[dict get $figures pair_gm_us] * 1e-6}]
     set capacitance [expr {[dict get $figures cin_pf] * 1e-12}]
@@ -393,23 +415,27 @@ proc budget::bench_lines {folder} {
     return [list $lines $figures $table]
 }
 
-# Group table of one run: aF rms of each part, the cross term, the total and its share
+# Group table of one run: aF rms of each part, the cross term, the total and its share. The frozen
+# charge is listed in full and as far as it is left uncancelled; only the latter is in the total.
 proc budget::group_rows {figures table} {
     variable groups
     set total [sum_rows $table total]
     set rows {}
     foreach {group -} [concat $groups {other {}}] {
         set powers {}
-        foreach key {reset_low reset_high sense_low sense_high cross preamp_low preamp_high total} {
+        foreach key {sense_low sense_high stage_low stage_high cross reset_low reset_high frozen
+            preamp_low preamp_high total} {
             dict set powers $key [sum_rows $table $key $group]
         }
-        if {[dict get $powers total] == 0 && [dict get $powers reset_low] == 0} {
+        if {[dict get $powers total] == 0 && [dict get $powers reset_low] == 0 && [dict get $powers sense_low] == 0} {
             continue
         }
         set cells [list $group]
-        foreach key {reset_low reset_high sense_low sense_high cross} {
+        foreach key {sense_low sense_high stage_low stage_high cross} {
             lappend cells [format %.0f [attofarad [dict get $powers $key] $figures]]
         }
+        lappend cells [format %.0f [attofarad [expr {[dict get $powers reset_low] + [dict get $powers reset_high]}] $figures]]
+        lappend cells [format %.0f [attofarad [dict get $powers frozen] $figures]]
         lappend cells [format %.0f [attofarad [expr {[dict get $powers preamp_low] + [dict get $powers preamp_high]}] $figures]]
         lappend cells [format %.0f [attofarad [dict get $powers total] $figures]]
         lappend cells [format %.1f [expr {100.0 * [dict get $powers total] / $total}]]
@@ -423,15 +449,18 @@ proc budget::group_rows {figures table} {
 proc budget::write_record {output command runs} {
     set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]
     set lines [list "# Noise budget of one decision" "" \
-        "Command: `$command`, $date UTC. The noise bench (schematic with the extracted comparator) at each" \
-        "corner, source by source, in aF rms referred to the input through the gain of its transient test cycle." \
-        "Reset is the charge frozen when the reset opens, sense is OUT at the strobe as the preamp sees it," \
-        "both split at 10 MHz; the cross term is their double sampling (negative: it removes power); preamp is" \
-        "the comparator's own devices at the preamp output over its gain. A group's total adds its parts in" \
-        "power. Left out: the StrongARM's own noise and the difference between the hold sample and the reset" \
-        "opening td later." ""]
-    set summary [list "| corner | estimate (aF) | sense | reset | cross | preamp | above 1 GHz | gamma | gamma of the pair | gain (mV/fF) | pair gm (uS) |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"]
+        "Generated by `$command`, $date UTC. The noise bench (schematic with the extracted comparator) at each" \
+        "corner, source by source, in aF rms referred to the input through the gain at SOUT of its transient" \
+        "test cycle. This is an estimate from .noise, since ngspice has no periodic noise analysis. Sense is" \
+        "SOUT at the strobe as the preamp sees it, and reference is what the gain stage freezes when its" \
+        "reset opens, both split at 10 MHz. The cross term is their double sampling (negative: it removes" \
+        "power). Frozen is the charge that the amplifier's reset freezes on IN and the held VCM, through the" \
+        "stage's gain, first in full and then weighted by the fraction eps that reaches SOUT after the" \
+        "stage's reference (the larger of the two pulse cycles'). Preamp is the comparator's own devices at" \
+        "the preamp output over its gain. A group's total adds its parts in power. Left out: the StrongARM's" \
+        "own noise and the comparator's hold of SOUT at the clock's rise." ""]
+    set summary [list "| corner | estimate (aF) | sense | reference | cross | frozen in full | frozen uncancelled | eps (%) | preamp | above 1 GHz | gamma | gamma of the pair | gain at SOUT (mV/fF) | pair gm (uS) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     set tables {}
     set failed 0
     foreach pair $runs {
@@ -443,14 +472,15 @@ proc budget::write_record {output command runs} {
                 regexp {^(\w+) = (\S+)$} $line -> name value
                 dict set values $name $value
             }
-            lappend summary [format "| %s | %.0f | %.0f | %.0f | %.0f | %.0f | %.0f | %.2f | %.2f | %.3f | %.0f |" $corner \
-                [dict get $values input_noise_af] [dict get $values sense_part_af] [dict get $values reset_part_af] \
-                [dict get $values cross_af] [dict get $values preamp_part_af] [dict get $values above_1ghz_af] \
-                [dict get $values gamma] [dict get $values gamma_pair] [dict get $figures gain_cal_mv_per_ff] \
+            lappend summary [format "| %s | %.0f | %.0f | %.0f | %.0f | %.0f | %.0f | %.1f | %.0f | %.0f | %.2f | %.2f | %.2f | %.0f |" $corner \
+                [dict get $values input_noise_af] [dict get $values sense_part_af] [dict get $values stage_part_af] \
+                [dict get $values cross_af] [dict get $values reset_part_af] [dict get $values frozen_part_af] \
+                [dict get $values eps_pct] [dict get $values preamp_part_af] [dict get $values above_1ghz_af] \
+                [dict get $values gamma] [dict get $values gamma_pair] [dict get $figures gain_sout_mv_per_ff] \
                 [dict get $figures pair_gm_us]]
             lappend tables "## $corner" "" \
-                "| contributor | reset below 10 MHz | reset above | sense below 10 MHz | sense above | cross | preamp | total | share (%) |" \
-                "|---|---|---|---|---|---|---|---|---|"
+                "| contributor | sense below 10 MHz | sense above | reference below 10 MHz | reference above | cross | frozen in full | frozen uncancelled | preamp | total | share (%) |" \
+                "|---|---|---|---|---|---|---|---|---|---|---|"
             foreach row [group_rows $figures $table] {
                 lappend tables "| [join $row { | }] |"
             }
@@ -480,7 +510,7 @@ proc budget::main {arguments} {
             set folder [lindex $arguments 1]
             lassign [bench_lines $folder] lines figures table
             set channel [open [file join $folder budget.txt] w]
-            puts $channel "# group reset_below_10MHz reset_above sense_below sense_above cross preamp total share_percent (aF rms; cross is negative power)"
+            puts $channel "# group sense_below_10MHz sense_above reference_below_10MHz reference_above cross frozen_in_full frozen_uncancelled preamp total share_percent (aF rms at SOUT's gain; cross is negative power)"
             foreach row [group_rows $figures $table] {
                 puts $channel [join [lmap cell $row {string map {" " _} $cell}] " "]
             }

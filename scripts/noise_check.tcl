@@ -258,17 +258,20 @@ proc noise_check::insert_before {text marker lines} {
 
 # Measurement
 
-# Counted decisions of one run, {t_hold step out_hold out_strobe} each, in V, with OUT read 1 ns
-# before the hold opens and 1 ns before the strobe. Exactly COUNT decisions must hold after the
-# warm-up, with TEST high in exactly those at TEST_INDICES.
+# Counted decisions of one run, each {t_hold step sout_hold sout_strobe out_reference out_strobe} in V.
+# The step is the comparator's decision, SOUT 1 ns before the strobe less SOUT 1 ns before the hold
+# opens at the clock's rise. OUT is read 1 ns before the strobe and where PHS falls, the gain stage's
+# reference. Exactly COUNT decisions must hold after the warm-up, with TEST high in exactly those at
+# TEST_INDICES.
 proc noise_check::counted_steps {path count test_indices} {
     variable warmup_end
     set lead $::steps::strobe_lead
-    set wave [::steps::read_wave $path {time out phr stb test}]
+    set wave [::steps::read_wave $path {time sout out phr phs stb test}]
     set level [::steps::threshold [dict get $wave test]]
+    set references [::steps::edges $wave phs fall]
     set result {}
     set tested {}
-    foreach cycle [::steps::cycles $wave] {
+    foreach cycle [::steps::cycles $wave sout] {
         lassign $cycle t_open t_strobe step t_hold
         if {$t_hold < $warmup_end} {
             continue
@@ -276,7 +279,20 @@ proc noise_check::counted_steps {path count test_indices} {
         if {[::steps::value_at $wave test [expr {($t_open + $t_strobe) / 2.0}]] > $level} {
             lappend tested [llength $result]
         }
-        lappend result [list $t_hold $step [::steps::value_at $wave out [expr {$t_hold - $lead}]] \
+        set t_reference {}
+        foreach t $references {
+            if {$t > $t_open && $t < $t_strobe} {
+                set t_reference $t
+                break
+            }
+        }
+        if {$t_reference eq ""} {
+            fail "$path: PHS does not fall between the opening at $t_open s and its strobe"
+        }
+        lappend result [list $t_hold $step \
+            [::steps::value_at $wave sout [expr {$t_hold - $lead}]] \
+            [::steps::value_at $wave sout [expr {$t_strobe - $lead}]] \
+            [::steps::value_at $wave out $t_reference] \
             [::steps::value_at $wave out [expr {$t_strobe - $lead}]]]
     }
     if {[llength $result] != $count} {
@@ -288,7 +304,8 @@ proc noise_check::counted_steps {path count test_indices} {
     return $result
 }
 
-# Gain in V/fF from the test decisions: each against the mean of its two neighbours
+# Gain in V/fF from the test decisions, each against the mean of its two neighbours. The test
+# capacitor moves OUT down and, through the inverting stage, SOUT up.
 proc noise_check::gain {steps test_indices} {
     set test_ff $::steps::test_ff
     set gains {}
@@ -299,15 +316,15 @@ proc noise_check::gain {steps test_indices} {
         set before [lindex $steps [expr {$index - 1}] 1]
         set after [lindex $steps [expr {$index + 1}] 1]
         set change [expr {[lindex $steps $index 1] - ($before + $after) / 2.0}]
-        if {$change >= 0.0} {
-            fail "test decision $index moves OUT by [format %.4g [expr {$change * 1e3}]] mV, not down"
+        if {$change <= 0.0} {
+            fail "test decision $index moves SOUT by [format %.4g [expr {$change * 1e3}]] mV, not up"
         }
         lappend gains [expr {$change / $test_ff}]
     }
     return [mean $gains]
 }
 
-# Noisy step less the quiet step of the same decision, in V (COLUMN 2 and 3 give OUT's two samples)
+# Noisy step less the quiet step of the same decision, in V (COLUMN 2 to 5 give the single samples)
 proc noise_check::differences {quiet noisy {column 1}} {
     variable pairing_tolerance
     if {[llength $quiet] != [llength $noisy]} {
@@ -472,16 +489,16 @@ proc noise_check::evaluate {work result_name} {
     dict set result quiet_spread_mv [expr {[quiet_spread $quiet $test_cycles] * 1e3}]
 
     set all {}
-    set holds {}
-    set strobes {}
+    set samples [dict create 2 {} 3 {} 4 {} 5 {}]
     set per_run {}
     foreach seed $seeds {
         set noisy [counted_steps [file join $work noisy_$seed noise_check.txt] $decisions $test_cycles]
         set run_differences [differences $quiet $noisy]
         dict set per_run $seed [expr {[sample_sigma $run_differences] * 1e3}]
         lappend all {*}$run_differences
-        lappend holds {*}[differences $quiet $noisy 2]
-        lappend strobes {*}[differences $quiet $noisy 3]
+        foreach column {2 3 4 5} {
+            dict lappend samples $column {*}[differences $quiet $noisy $column]
+        }
     }
     set sigma [sample_sigma $all]
     dict set result run_sigma_mv $per_run
@@ -490,10 +507,19 @@ proc noise_check::evaluate {work result_name} {
     dict set result mean_difference_mv [expr {[mean $all] * 1e3}]
     dict set result measured_af [expr {$sigma / abs($gain) * 1e3}]
 
-    # OUT's two samples apart, for the record
-    dict set result hold_sigma_mv [expr {[sample_sigma $holds] * 1e3}]
-    dict set result strobe_sigma_mv [expr {[sample_sigma $strobes] * 1e3}]
-    dict set result sample_correlation [correlation $holds $strobes]
+    # single samples of SOUT and OUT, for the record
+    set names {2 sout_hold 3 sout_strobe 4 out_reference 5 out_strobe}
+    dict for {column name} $names {
+        dict set result ${name}_sigma_mv [expr {[sample_sigma [dict get $samples $column]] * 1e3}]
+    }
+    foreach {first second key} {2 3 sout_correlation 4 5 out_correlation} {
+        if {[dict get $result [dict get $names $first]_sigma_mv] > 0
+            && [dict get $result [dict get $names $second]_sigma_mv] > 0} {
+            dict set result $key [correlation [dict get $samples $first] [dict get $samples $second]]
+        }
+    }
+    set out_steps [lmap reference [dict get $samples 4] strobe [dict get $samples 5] {expr {$strobe - $reference}}]
+    dict set result out_step_sigma_mv [expr {[sample_sigma $out_steps] * 1e3}]
 
     if {[dict exists $result estimate_af]} {
         set limits [band [dict get $result estimate_af] [llength $all]]
@@ -579,12 +605,20 @@ proc noise_check::record_text {result command folder date} {
     append text "The whole channel runs at [expr {[dict exists $result corner] ? [dict get $result corner] : "tt"}]\
         with SIGN 0, coarse code 0, fine code 512 and no sensor mismatch.\
         The comparator is simulated from its extracted layout and the other blocks from their schematics.\
-        Seeded current sources across the drain and source of the amplifier's main devices carry each\
-        device's drain thermal noise, sized from .noise at the noise bench's sense operating point.\
-        Each decision's step (OUT 1 ns before the strobe less OUT 1 ns before the hold opens) is compared\
-        with the same decision of a quiet run, whose sources are held at zero, and the scatter is referred\
-        to the input through the gain of the quiet run's two test decisions (10 fF each).\n\n"
-    append text "The check passes when the measured scatter lies inside the 95 % band of a sample sigma around the\
+        The devices make no noise in an ngspice transient, so seeded current sources across the drain\
+        and source of the charge amplifier's main devices stand in for their drain thermal noise, sized\
+        from .noise at the sizing bench's sense operating point. Every other device is silent.\n\n"
+    append text "The decision is the step that the comparator judges, SOUT 1 ns before the strobe less SOUT 1 ns\
+        before the comparator's hold opens at the clock's rise. The gain stage keeps SOUT at its reset level\
+        until its reference is taken when PHS falls, so for these sources the decision carries OUT's change\
+        from the reference to the strobe through the stage's gain, and whatever part of the charge frozen at\
+        the amplifier's reset has not reached OUT by the reference. Each decision is compared with the same\
+        decision of a quiet run, whose sources are held at zero, and the scatter is referred to the input\
+        through the gain at SOUT of the quiet run's two test decisions (10 fF each).\n\n"
+    append text "The estimate is the noise budget's for the same devices' drain noise, with the spectra weighted by\
+        sinc^2(f ts) for the sources' hold. It adds SOUT's noise at the strobe, the stage's reference sample,\
+        their double-sampling cross term and the uncancelled share of the frozen charge.\
+        The check passes when the measured scatter lies inside the 95 % band of a sample sigma around the\
         estimate, estimate \u00d7 (1 \u00b1 1.96/sqrt(2(N-1))) for N decisions.\n\n"
 
     append text "## Result\n\n| Figure | Value |\n|---|---|\n"
@@ -593,18 +627,22 @@ proc noise_check::record_text {result command folder date} {
     set route [expr {[dict exists $result estimate_route] ? [dict get $result estimate_route] : ""}]
     switch -- $route {
         hand { set origin "given by hand as ESTIMATE_AF, not computed by the noise budget" }
-        budget { set origin "scripts/noise_budget.tcl on the noise bench, spectra weighted by sinc^2(f ts)" }
+        budget { set origin "scripts/noise_budget.tcl on the noise bench" }
         default { set origin "none" }
     }
     append text "| Estimate for these sources (rms) | [value $result estimate_af %.1f { aF}] ($origin) |\n"
     append text "| 95 % band | [value $result band_low_af %.1f] to [value $result band_high_af %.1f { aF}] |\n"
     append text "| Decisions counted | [value $result decisions %d] |\n"
-    append text "| Gain from the test decisions | [value $result gain_mv_per_ff %.4f { mV/fF}] |\n"
+    append text "| Gain at SOUT from the test decisions | [value $result gain_mv_per_ff %.4f { mV/fF}] |\n"
     append text "| Mean of the differences | [value $result mean_difference_mv %.4f { mV}] |\n"
     append text "| Quiet run's step spread (max - min) | [value $result quiet_spread_mv %.4f { mV}] |\n"
-    append text "| OUT 1 ns before the hold opens, noisy less quiet | [value $result hold_sigma_mv %.4f { mV rms}] |\n"
-    append text "| OUT 1 ns before the strobe, noisy less quiet | [value $result strobe_sigma_mv %.4f { mV rms}] |\n"
-    append text "| Correlation of these two | [value $result sample_correlation %.3f] |\n"
+    append text "| SOUT 1 ns before the hold opens, noisy less quiet | [value $result sout_hold_sigma_mv %.4f { mV rms}] |\n"
+    append text "| SOUT 1 ns before the strobe, noisy less quiet | [value $result sout_strobe_sigma_mv %.4f { mV rms}] |\n"
+    append text "| Correlation of these two | [value $result sout_correlation %.3f] |\n"
+    append text "| OUT at the stage's reference (PHS falling), noisy less quiet | [value $result out_reference_sigma_mv %.4f { mV rms}] |\n"
+    append text "| OUT 1 ns before the strobe, noisy less quiet | [value $result out_strobe_sigma_mv %.4f { mV rms}] |\n"
+    append text "| Correlation of these two | [value $result out_correlation %.3f] |\n"
+    append text "| OUT's change from the reference to the strobe, noisy less quiet | [value $result out_step_sigma_mv %.4f { mV rms}] |\n"
     if {[dict exists $result ts_ns]} {
         append text "| Source hold time ts | [format %g [dict get $result ts_ns]] ns |\n"
     }

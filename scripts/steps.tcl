@@ -2,7 +2,7 @@
 # Step measurement on ngspice wrdata output (wr_singlescale, wr_vecnames)
 
 namespace eval steps {
-    variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | retrim FILE | span FILE_HIGH FILE_LOW FILE_MID"
+    variable usage "usage: steps.tcl steps FILE | cal FILE MISMATCH_PF | retrim FILE | span FILE_HIGH FILE_LOW FILE_MID | readout FILE"
 
     # Seconds before the strobe, the hold's opening and PHX at which a level is read, and the
     # test capacitor in fF
@@ -11,6 +11,13 @@ namespace eval steps {
     variable settle_window 20e-9
     variable span_mismatch_ff 64.0
     variable span_codes 1023.0
+
+    # Signals of the readout bench's cycles after the test cycle, in fF, and the largest error of a
+    # point in the linear range: a fraction of its signal, but never less than the floor, since a
+    # balanced cycle's step wanders by up to about 0.05 fF with the cycles before it
+    variable readout_signals_ff {2 10 20 30 -2 -10 -20 -30}
+    variable readout_tolerance 0.01
+    variable readout_floor_ff 0.05
 }
 
 proc steps::fail {message} {
@@ -187,11 +194,12 @@ proc steps::range_over {wave name start stop} {
 
 # Cycles and steps
 
-# Each cycle is {t_open t_strobe step t_hold}. The comparator holds OUT when STB falls, just before PHR
-# opens, so the step is OUT before the strobe less OUT before that STB fall. A PHR fall with no STB
+# Each cycle is {t_open t_strobe step t_hold}. The comparator holds its input when STB falls, just
+# before PHR opens, so the step is that input (COLUMN: OUT, or SOUT where the gain stage feeds the
+# comparator) before the strobe less the same before that STB fall. A PHR fall with no STB
 # fall ahead of it, or with a second PHR fall before the next STB rise, is dropped, so a glitch
 # during the supply ramp cannot pair two openings with one strobe.
-proc steps::cycles {wave} {
+proc steps::cycles {wave {column out}} {
     variable strobe_lead
     set opens [edges $wave phr fall]
     set strobes [edges $wave stb rise]
@@ -223,7 +231,7 @@ proc steps::cycles {wave} {
         if {$k + 1 < $count && [lindex $opens [expr {$k + 1}]] < $t_strobe} {
             continue
         }
-        set step [expr {[value_at $wave out [expr {$t_strobe - $strobe_lead}]] - [value_at $wave out [expr {$t_hold - $strobe_lead}]]}]
+        set step [expr {[value_at $wave $column [expr {$t_strobe - $strobe_lead}]] - [value_at $wave $column [expr {$t_hold - $strobe_lead}]]}]
         lappend result [list $t_open $t_strobe $step $t_hold]
     }
     return $result
@@ -246,8 +254,9 @@ proc steps::test_index {wave cycles} {
     fail "[dict get $wave path]: no test cycle"
 }
 
-# Gain in volts per fF from the test cycle, negative when the test capacitor moves OUT down
-proc steps::gain {wave cycles index} {
+# Gain in volts per fF from the test cycle. The test capacitor moves OUT down (SIGN -1) and, through
+# the inverting gain stage, SOUT up (SIGN +1).
+proc steps::gain {wave cycles index {sign -1}} {
     variable test_ff
     set step_a [lindex $cycles [expr {$index - 1}] 2]
     set step_b [lindex $cycles $index 2]
@@ -255,8 +264,8 @@ proc steps::gain {wave cycles index} {
     if {$difference == 0.0} {
         fail "[dict get $wave path]: zero gain in the test cycle"
     }
-    if {$difference > 0.0} {
-        fail "[dict get $wave path]: wrong polarity, the test cycle moves OUT up"
+    if {$difference * $sign < 0.0} {
+        fail "[dict get $wave path]: wrong polarity, the test cycle moves the step [expr {$difference > 0.0 ? {up} : {down}}]"
     }
     return [expr {$difference / $test_ff}]
 }
@@ -325,13 +334,14 @@ proc steps::search {wave column} {
 
 # Residual in fF from the cycle after DONE
 # Cycle A must open after DONE too, otherwise it is the last decision and not the final code.
+# The decision and the readout are the gain stage's output, so the residual is read on SOUT.
 proc steps::residual {wave t_done} {
-    set cycles [cycles $wave]
+    set cycles [cycles $wave sout]
     set index [test_index $wave $cycles]
     if {[lindex $cycles $index 0] <= $t_done || [lindex $cycles [expr {$index - 1}] 0] <= $t_done} {
         fail "[dict get $wave path]: the test cycle or the cycle before it opens before DONE"
     }
-    set gain [gain $wave $cycles $index]
+    set gain [gain $wave $cycles $index 1]
     return [list [expr {[lindex $cycles [expr {$index - 1}] 2] / $gain}] $gain $cycles]
 }
 
@@ -341,7 +351,7 @@ proc steps::mode_cal {path mismatch} {
     if {![is_number $mismatch]} {
         fail "mismatch \"$mismatch\" is not a number"
     }
-    set wave [read_wave $path {time out phr phx stb test sck rstn done in vcm}]
+    set wave [read_wave $path {time sout phr phx stb test sck rstn done in vcm}]
 
     # Release, clock edges and DONE
     lassign [search $wave rstn] t_release clock_edges t_done cycle_count
@@ -417,7 +427,7 @@ proc steps::mode_cal {path mismatch} {
 
 # Search rerun by START: SCK edges from START's rise to the DONE after it, and that search's residual
 proc steps::mode_retrim {path} {
-    set wave [read_wave $path {time out phr phx stb test sck start done}]
+    set wave [read_wave $path {time sout phr phx stb test sck start done}]
     lassign [search $wave start] t_start clock_edges t_done cycle_count
     set residual [lindex [residual $wave $t_done] 0]
     return [list [figure cycles $cycle_count] [figure residual_ff $residual]]
@@ -463,6 +473,81 @@ proc steps::mode_span {path_high path_low path_mid} {
         [figure out_min_v $out_min]]
 }
 
+# Readout after calibration: each signal cycle's SOUT step less the residual cycle's, against the
+# signal. The gain is the least-squares slope through the origin of the points of 10 fF or less; a
+# signal is in the linear range when it and every smaller one, of both signs, read within the
+# tolerance (or the floor) of the line.
+proc steps::mode_readout {path} {
+    variable readout_signals_ff
+    variable readout_tolerance
+    variable readout_floor_ff
+    set wave [read_wave $path {time sout phr phx stb test sck rstn done}]
+    lassign [search $wave rstn] t_release clock_edges t_done cycle_count
+    set cycles [cycles $wave sout]
+    set index [test_index $wave $cycles]
+    if {[lindex $cycles [expr {$index - 1}] 0] <= $t_done} {
+        fail "$path: the cycle before the test cycle opens before DONE"
+    }
+    set count [llength $readout_signals_ff]
+    if {[llength $cycles] < $index + 1 + $count} {
+        fail "$path: [expr {[llength $cycles] - $index - 1}] cycles after the test cycle, expected $count"
+    }
+    set reference [lindex $cycles [expr {$index - 1}] 2]
+
+    set sum_product 0.0
+    set sum_square 0.0
+    set deltas {}
+    set levels {}
+    set k [expr {$index + 1}]
+    foreach signal $readout_signals_ff {
+        set cycle [lindex $cycles $k]
+        incr k
+        set delta [expr {[lindex $cycle 2] - $reference}]
+        lappend deltas $delta
+        lappend levels [value_at $wave sout [expr {[lindex $cycle 1] - 1e-9}]]
+        if {abs($signal) <= 10.0} {
+            set sum_product [expr {$sum_product + $signal * $delta}]
+            set sum_square [expr {$sum_square + $signal * $signal}]
+        }
+    }
+    set gain [expr {$sum_product / $sum_square}]
+    if {$gain <= 0.0} {
+        fail "$path: wrong polarity or no gain, SOUT does not rise with the signal"
+    }
+
+    # errors in fF, and the linear range
+    set errors [dict create]
+    foreach signal $readout_signals_ff delta $deltas {
+        dict set errors $signal [expr {$delta / $gain - $signal}]
+    }
+    set magnitudes [lsort -real -unique [lmap signal $readout_signals_ff {expr {abs($signal)}}]]
+    set linear 0.0
+    foreach magnitude $magnitudes {
+        set worst 0.0
+        foreach signal $readout_signals_ff {
+            if {abs($signal) == $magnitude} {
+                set worst [expr {max($worst, abs([dict get $errors $signal]))}]
+            }
+        }
+        if {$worst > max($readout_tolerance * $magnitude, $readout_floor_ff)} {
+            break
+        }
+        set linear $magnitude
+    }
+    set error_20 0.0
+    foreach signal $readout_signals_ff {
+        if {abs($signal) <= 20.0} {
+            set error_20 [expr {max($error_20, abs([dict get $errors $signal]))}]
+        }
+    }
+    return [list \
+        [figure gain_mv_per_ff [expr {$gain * 1e3}]] \
+        [figure error_20_ff $error_20] \
+        [figure linear_ff $linear] \
+        [figure sout_low_v [tcl::mathfunc::min {*}$levels]] \
+        [figure sout_high_v [tcl::mathfunc::max {*}$levels]]]
+}
+
 proc steps::main {arguments} {
     variable usage
     set mode [lindex $arguments 0]
@@ -472,6 +557,7 @@ proc steps::main {arguments} {
         cal   { set count 2 }
         retrim { set count 1 }
         span  { set count 3 }
+        readout { set count 1 }
         default { fail $usage }
     }
     if {[llength $operands] != $count} {

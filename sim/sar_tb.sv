@@ -110,9 +110,10 @@ module sar_tb;
 
     function automatic logic decision(input real mismatch, input logic side, input logic [5:0] coarse_code,
                                       input logic [9:0] fine_code);
-        real step_mv;
+        real step_mv, stage_step_mv;
         step_mv = -channel.net_fc(mismatch, side, coarse_code, fine_code) / channel.c_fb_ff * 1000.0;
-        return step_mv < channel.trip_mv;
+        stage_step_mv = -channel.stage_gain * step_mv + channel.stage_offset_mv;
+        return stage_step_mv > channel.trip_mv;
     endfunction
 
     task automatic golden(input real mismatch, output logic sign_code, output logic [5:0] coarse_code,

@@ -2,13 +2,15 @@
 
 * The inverting gate has its own pin (GATE) so that the stab testbench can
 * break the loop between IN and the gate; chargeamp below ties the two.
-.subckt chargeamp_open VDD VSS IBIAS IN GATE OUT PHR PHRB IBCMP
+.subckt chargeamp_open VDD VSS IBIAS IN GATE OUT PHR PHRB IBCMP VREF IBTIM
 
-* bias input and NMOS copies, 4 uA each, 5 uA to the comparator
+* bias input and NMOS copies, 4 uA each, 5 uA each to the comparator and the
+* phases block's timer
 xmbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrefp VBP IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmrefcp VCASP IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmcmp IBCMP IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtim IBTIM IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS reference and its 4 uA copies
 xmbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -59,19 +61,20 @@ xmrst IN PHR OUT VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmrstd IN PHRB IN VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCM string: ten 12 kOhm units, tap at 0.3 VDD through 25 kOhm, 10 uA
+* The tap is also the gain stage's reference (VREF).
 xrv1 VDD rv1 VSS rppd w=1u l=46u
 xrv2 rv1 rv2 VSS rppd w=1u l=46u
 xrv3 rv2 rv3 VSS rppd w=1u l=46u
 xrv4 rv3 rv4 VSS rppd w=1u l=46u
 xrv5 rv4 rv5 VSS rppd w=1u l=46u
 xrv6 rv5 rv6 VSS rppd w=1u l=46u
-xrv7 rv6 vcmt VSS rppd w=1u l=46u
-xrv8 vcmt rv8 VSS rppd w=1u l=46u
+xrv7 rv6 VREF VSS rppd w=1u l=46u
+xrv8 VREF rv8 VSS rppd w=1u l=46u
 xrv9 rv8 rv9 VSS rppd w=1u l=46u
 xrv10 rv9 VSS VSS rppd w=1u l=46u
 
 * VCM sampled in every PHR and held on 4 pF in PHX
-xmvcm vcmt PHR VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvcm VREF PHR VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvcmd VCM PHRB VCM VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcvcm VCM VSS cap_cmim w=51.6u l=51.6u
 
@@ -83,6 +86,6 @@ CwVCM VCM VSS 5f
 Cwgate GATE VSS 2f
 .ends chargeamp_open
 
-.subckt chargeamp VDD VSS IBIAS IN OUT PHR PHRB IBCMP
-xcore VDD VSS IBIAS IN IN OUT PHR PHRB IBCMP chargeamp_open
+.subckt chargeamp VDD VSS IBIAS IN OUT PHR PHRB IBCMP VREF IBTIM
+xcore VDD VSS IBIAS IN IN OUT PHR PHRB IBCMP VREF IBTIM chargeamp_open
 .ends chargeamp

@@ -1,6 +1,6 @@
 * phases: reset, sense, strobe and logic clock from CLK, kit cells only
 
-.subckt phases VDD VSS CLK PHR PHRB PHX STB SCK
+.subckt phases VDD VSS CLK PHR PHRB PHX STB SCK PHS PHSB ITIM
 
 * input buffer and strobe
 xckbuf ck CLK VDD VSS sg13g2_buf_1
@@ -38,8 +38,31 @@ xtap3 d3 t3_3 VDD VSS sg13g2_buf_1
 xphr PHR d1 VDD VSS sg13g2_inv_2
 xphrb PHRB d1 VDD VSS sg13g2_buf_2
 
-* sense phase, rise + 3 td to fall + 2 td
-xphx PHX d2 d3 VDD VSS sg13g2_and2_2
+* reference timer, from rise + td
+* The gain stage takes its reference when the charge that the reset froze on IN
+* has reached OUT, about three sense time constants after PHR falls. A 5 uA copy
+* of the bias current charges 1.2 pF up to an inverter's threshold, about VDD/2,
+* in about 140 ns. Supply and MIM spread cancel at ss_cold and ff_hot, where a
+* chain of td taps would spread 2.8 times.
+xmtref ITIM ITIM VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmtsrc trc ITIM VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xct trc VSS cap_cmim w=28.2u l=28.2u
+xtdis tdis PHRB d2 VDD VSS sg13g2_nor2_1
+xmtdis trc tdis VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrip1 trn trc VDD VSS sg13g2_inv_1
+xtrip2 trip trn VDD VSS sg13g2_inv_1
+
+* stage reset, fall + 2 td to the trip
+* The timer is cleared from fall + 2 td, not from PHR's rise, so that PHX keeps
+* its fall at fall + 2 td, after the reset has closed.
+xphs PHS trip VDD VSS sg13g2_inv_2
+xphsb PHSB trip VDD VSS sg13g2_buf_2
+
+* sense phase, two delay cells after the trip to fall + 2 td
+* The delay keeps the plates still until the stage's switch has opened.
+xtripd1 tripd1 trip VDD VSS sg13g2_dlygate4sd3_1
+xtripd2 tripd tripd1 VDD VSS sg13g2_dlygate4sd3_1
+xphx PHX d2 tripd VDD VSS sg13g2_and2_2
 
 * logic clock
 xsck SCK d3 VDD VSS sg13g2_inv_2

@@ -1,6 +1,6 @@
 * wicaptrim: capacitive MEMS readout channel with start-up mismatch trim
 
-.subckt wicaptrim VDD VSS IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN
+.subckt wicaptrim VDD VSS IBIAS CLK SIGN C5 C4 C3 C2 C1 C0 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 SCK CMP EXP EXN IN SOUT
 
 * logic inputs
 xbclk clk_i CLK VDD VSS sg13g2_buf_1
@@ -24,14 +24,16 @@ xbf0 f0_i F0 VDD VSS sg13g2_buf_1
 
 * logic outputs
 xbsck SCK sck_i VDD VSS sg13g2_buf_2
-xbcmp CMP cmp_i VDD VSS sg13g2_buf_2
+* the gain stage inverts, so CMP is taken from the comparator through an inverter
+xbcmp CMP cmp_i VDD VSS sg13g2_inv_2
 
 * channel
-xph VDD VSS clk_i PHR PHRB PHX STB sck_i phases
-xamp VDD VSS IBIAS IN OUT PHR PHRB IBCMP chargeamp
+xph VDD VSS clk_i PHR PHRB PHX STB sck_i PHS PHSB IBTIM phases
+xamp VDD VSS IBIAS IN OUT PHR PHRB IBCMP VREF IBTIM chargeamp
 xcoarse VDD VSS PHX sign_i c5_i c4_i c3_i c2_i c1_i c0_i IN EXP EXN coarse
 xfine VDD VSS PHX f9_i f8_i f7_i f6_i f5_i f4_i f3_i f2_i f1_i f0_i IN fine
-xcmp VDD VSS IBCMP OUT PHR PHRB STB cmp_i comparator
+xstage VDD VSS IBIAS VREF OUT PHS PHSB SOUT cdsstage
+xcmp VDD VSS IBCMP SOUT PHR PHRB STB cmp_i comparator
 
 * supply decoupling, 20 pF of MIM
 * Without it the bench's 1 Ohm supply path leaves VDD with no capacitance of its
@@ -44,5 +46,6 @@ xcdec4 VDD VSS cap_cmim w=57.7u l=57.7u
 * estimated wire loads between the blocks
 CwIN IN VSS 50f
 CwOUT OUT VSS 20f
+CwSOUT SOUT VSS 20f
 
 .ends wicaptrim

@@ -93,29 +93,30 @@ test inside-edges {both ends of the band count as inside} {
         [noise_check::inside 245.9 {246.0 354.0}] [noise_check::inside 354.1 {246.0 354.0}]
 } {1 1 0 0}
 
-# Steps, gain and differences on a known waveform: three counted decisions of -5, -45 (test)
-# and -5 mV quiet, and -4, -47 and -4.5 mV noisy, after one warm-up decision
+# Steps, gain and differences on a known waveform: after one warm-up decision, three counted
+# decisions whose SOUT steps are +20, +180 (test) and +20 mV quiet and +16, +188 and +18 mV noisy.
+# OUT moves the other way, and PHS falls 140 ns after each opening.
 
-test counted-known {the warm-up is dropped and each step is read against the held level} {
+test counted-known {the warm-up is dropped and each step is SOUT's against its level before the hold} {
     set steps [noise_check::counted_steps [case noise_quiet.txt] 3 {1}]
     set values {}
     foreach pair $steps {
         lappend values [format %.4f [expr {[lindex $pair 1] * 1e3}]] [format %.3f [expr {[lindex $pair 0] * 1e6}]]
     }
     set values
-} {-5.0000 4.500 -45.0000 5.500 -5.0000 6.500}
+} {20.0000 4.500 180.0000 5.500 20.0000 6.500}
 
-test gain-known {the test decision moves OUT down by 40 mV for 10 fF} {
+test gain-known {the test decision moves SOUT up by 160 mV for 10 fF} {
     set steps [noise_check::counted_steps [case noise_quiet.txt] 3 {1}]
-    close_to -0.004 [noise_check::gain $steps {1}]
+    close_to 0.016 [noise_check::gain $steps {1}]
 } 1
 
-test gain-polarity {a test decision that moves OUT up fails} {
-    failure {noise_check::gain {{4.5e-6 -0.005} {5.5e-6 0.035} {6.5e-6 -0.005}} {1}}
+test gain-polarity {a test decision that moves SOUT down fails} {
+    failure {noise_check::gain {{4.5e-6 0.020} {5.5e-6 -0.140} {6.5e-6 0.020}} {1}}
 } failed
 
 test gain-edge {a test decision without a neighbour fails} {
-    failure {noise_check::gain {{4.5e-6 -0.045} {5.5e-6 -0.005}} {0}}
+    failure {noise_check::gain {{4.5e-6 0.180} {5.5e-6 0.020}} {0}}
 } failed
 
 test differences-known {noisy less quiet, decision by decision, in that sign} {
@@ -126,19 +127,21 @@ test differences-known {noisy less quiet, decision by decision, in that sign} {
         lappend result [format %.4f [expr {$value * 1e3}]]
     }
     set result
-} {1.0000 -2.0000 0.5000}
+} {-4.0000 8.0000 -2.0000}
 
-test samples-known {OUT's two samples apart: the held level is the same, the strobe sample moves} {
+test samples-known {SOUT before the hold and the strobe, then OUT at the reference and the strobe} {
     set quiet [noise_check::counted_steps [case noise_quiet.txt] 3 {1}]
     set noisy [noise_check::counted_steps [case noise_noisy.txt] 3 {1}]
     set result {}
-    foreach column {2 3} {
+    foreach column {2 3 4 5} {
+        set values {}
         foreach value [noise_check::differences $quiet $noisy $column] {
-            lappend result [format %.4f [expr {$value * 1e3}]]
+            lappend values [format %.4f [expr {$value * 1e3}]]
         }
+        lappend result $values
     }
     set result
-} {0.0000 0.0000 0.0000 1.0000 -2.0000 0.5000}
+} {{0.1000 -0.2000 0.0000} {-3.9000 7.8000 -2.0000} {0.5000 -1.0000 0.0000} {1.0000 -2.0000 0.5000}}
 
 test correlation-known {correlation of equal, opposite and constant sequences} {
     list [close_to 1.0 [noise_check::correlation {1 2 4} {2 4 8}]] \
@@ -146,12 +149,12 @@ test correlation-known {correlation of equal, opposite and constant sequences} {
         [failure {noise_check::correlation {1 1 1} {1 2 3}}]
 } {1 1 failed}
 
-test scatter-known {1.6073 mV rms over 4 mV/fF is 401.8 aF} {
+test scatter-known {6.4291 mV rms over 16 mV/fF is 401.8 aF} {
     set quiet [noise_check::counted_steps [case noise_quiet.txt] 3 {1}]
     set noisy [noise_check::counted_steps [case noise_noisy.txt] 3 {1}]
     set sigma [noise_check::sample_sigma [noise_check::differences $quiet $noisy]]
     set gain [noise_check::gain $quiet {1}]
-    list [close_to 1.60728e-3 $sigma 1e-4] [close_to 401.82 [expr {$sigma / abs($gain) * 1e3}] 1e-4]
+    list [close_to 6.42910e-3 $sigma 1e-4] [close_to 401.82 [expr {$sigma / abs($gain) * 1e3}] 1e-4]
 } {1 1}
 
 test quiet-spread {the test decision is left out of the spread} {
@@ -181,6 +184,23 @@ test counted-garbled {a field that is not a number fails} {
 
 test counted-missing {a missing waveform fails} {
     failure {noise_check::counted_steps [file join $::scratch_folder no_such.txt] 3 {1}}
+} failed
+
+test counted-no-sout {a waveform without SOUT, as written before the gain stage, fails} {
+    set path [edited noise_quiet.txt " time *" " time            vout            out             phr  phs  stb  test"]
+    failure {noise_check::counted_steps $path 3 {1}}
+} failed
+
+test counted-no-reference {a decision in which PHS does not fall fails} {
+    set lines {}
+    foreach line [split [noise_check::read_text [case noise_quiet.txt]] \n] {
+        if {[llength $line] == 7 && [string is double [lindex $line 0]]
+            && [lindex $line 0] > 4.6e-6 && [lindex $line 0] < 5.02e-6} {
+            set line [join [lreplace $line 4 4 1.2] "  "]
+        }
+        lappend lines $line
+    }
+    failure {noise_check::counted_steps [scratch no_reference.txt [join $lines \n]] 3 {1}}
 } failed
 
 # Sizing
@@ -271,9 +291,11 @@ test record-pass {a passing result gives passed = 1 and the figures} {
     set txt [file join $::scratch_folder pass.txt]
     noise_check::record $folder $md $txt "make noise-check"
     set values [summary $txt]
+    set text [noise_check::read_text $md]
     list [dict get $values passed] [dict get $values measured_af] [dict get $values decisions] \
-        [regexp {\| Verdict \| PASS \|} [noise_check::read_text $md]]
-} {1 300 64 1}
+        [regexp {\| Verdict \| PASS \|} $text] \
+        [regexp {SOUT 1 ns before the strobe less SOUT 1 ns\s+before the comparator's hold opens} $text]
+} {1 300 64 1 1}
 
 test record-miss {a result outside the band is recorded and fails} {
     set folder [result_folder miss [dict replace $passing measured_af 400.0 passed 0]]

@@ -244,6 +244,34 @@ test span-6 {two files are not enough} -body {
     failure span [generated span_high_a.txt] [generated span_low_a.txt]
 } -result {1 0 1}
 
+# Readout
+# SOUT gains 16 mV/fF; -20 fF reads 0.1 fF beyond itself, inside 1 %, while +30 fF reads 0.9 fF low
+# and -30 fF 1.5 fF high, so the linear range ends at 20 fF. The lowest SOUT at a strobe is
+# 0.32 V + 0.8 mV - 456 mV and the highest 0.32 V + 0.8 mV + 465.6 mV.
+test readout-1 {readout gain, error, linear range and swing} -match near -body {
+    figures readout [generated readout.txt]
+} -result {gain_mv_per_ff 16 error_20_ff 0.1 linear_ff 20 sout_low_v -0.1352 sout_high_v 0.7864}
+
+# The gain from the points of 10 fF or less is 3375.52/208 mV/fF. The -2 fF point's 0.043 fF error lies
+# inside the 0.05 fF floor, so the range reaches 2 fF, and the +10 fF point's 0.155 fF ends it there;
+# the +20 fF point reads 0.282 fF low.
+test readout-5 {floor for small signals, range ended by a 10 fF point} -match near -body {
+    lrange [figures readout [generated readout_wander.txt]] 0 5
+} -result {gain_mv_per_ff 16.228462 error_20_ff 0.28155662 linear_ff 2}
+
+test readout-2 {inverted polarity fails} -body {
+    lassign [run readout [generated readout_inverted.txt]] status out err
+    list $status [string length $out] [string match "steps.tcl:*polarity*" $err]
+} -result {1 0 1}
+
+test readout-3 {too few signal cycles fails} -body {
+    failure readout [generated readout_short.txt]
+} -result {1 0 1}
+
+test readout-4 {a span file lacks the readout columns} -body {
+    failure readout [generated span_high_a.txt]
+} -result {1 0 1}
+
 # cleanupTests reports but leaves the exit status alone
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

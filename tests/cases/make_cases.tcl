@@ -5,6 +5,7 @@
 # so the linear interpolation in steps.tcl reproduces the intended waveforms exactly.
 # Timing follows the channel with td = 10 ns, a 1 us cycle k and 2 ns edges centred on these times:
 #   PHR falls at k+10n and rises at k+510n (so a cycle opens at k+10n)
+#   SOUT, the gain stage's output, carries OUT's steps inverted
 #   STB rises at k+500n and falls at k+1000n (so it is judged at k+500n)
 #   PHX is high from k+30n to k+520n, SCK from k+530n to k+1030n
 
@@ -185,7 +186,7 @@ proc cases::cal {path args} {
     variable period
     set options [dict merge {
         cycles 25 polarity 1.0 release 2.25e-6 done 20.535e-6 test {21.7e-6 23.2e-6}
-        settle {} drift {} step_a -0.8e-3 step_b -50.8e-3 start {} done_windows {}
+        settle {} drift {} step_a -0.8e-3 step_b -50.8e-3 start {} done_windows {} signals {}
     } $args]
     set cycles [dict get $options cycles]
     set polarity [dict get $options polarity]
@@ -201,6 +202,11 @@ proc cases::cal {path args} {
     lset steps 20 3e-3
     lset steps 21 [dict get $options step_a]
     lset steps 22 [dict get $options step_b]
+    set k 23
+    foreach step [dict get $options signals] {
+        lset steps $k $step
+        incr k
+    }
     set steps [lmap step $steps {expr {$polarity * $step}}]
 
     set release [dict get $options release]
@@ -209,6 +215,7 @@ proc cases::cal {path args} {
     set stop [expr {$cycles * $period}]
     set columns [dict create \
         out [out_wave $steps] \
+        sout [out_wave [lmap step $steps {expr {-$step}}]] \
         phr [periodic $cycles 510e-9 1010e-9] \
         phx [periodic $cycles 30e-9 520e-9] \
         stb [periodic $cycles 500e-9 1000e-9] \
@@ -284,6 +291,25 @@ proc cases::write_all {folder} {
     span [file join $folder span_high_inverted.txt] -40e-3 -90e-3 -200e-3 -1.0
     span [file join $folder span_mid_a.txt] -5e-3 -55e-3 -100e-3
     span [file join $folder span_mid_low.txt] -5e-3 -140e-3 -100e-3
+
+    # Readout: SOUT gains 16 mV/fF from cycle A's +0.8 mV for +2, +10, +20, +30, -2, -10, -20 and
+    # -30 fF, except that -20 fF reads 0.5 % high, +30 fF 3 % low and -30 fF 5 % low (OUT's steps are
+    # SOUT's negated)
+    set readout {}
+    foreach signal {2 10 20 30 -2 -10 -20 -30} {
+        set scale [dict get {2 1.0 10 1.0 20 1.0 30 0.97 -2 1.0 -10 1.0 -20 1.005 -30 0.95} $signal]
+        lappend readout [expr {-(0.8e-3 + 16e-3 * $signal * $scale)}]
+    }
+    cal [file join $folder readout.txt] cycles 33 signals $readout
+    cal [file join $folder readout_inverted.txt] cycles 33 polarity -1.0 signals $readout
+    cal [file join $folder readout_short.txt] cycles 29 signals [lrange $readout 0 3]
+
+    # Readout whose -2 fF point reads about 0.04 fF high, inside the floor though 2 % of its signal, and
+    # whose +10 fF point reads about 0.15 fF high, outside both
+    set wander $readout
+    lset wander 4 [expr {-(0.8e-3 + 16e-3 * -1.985)}]
+    lset wander 1 [expr {-(0.8e-3 + 16e-3 * 10.3)}]
+    cal [file join $folder readout_wander.txt] cycles 33 signals $wander
 
     # The first cycle has no STB fall ahead of it inside the file, so it is not read
     spiked [file join $folder spiked.txt] {9e-3 -5e-3 7e-3 -3e-3 2e-3}

@@ -5,7 +5,10 @@ wicaptrim is the readout channel of a capacitive MEMS sensor on IHP SG13G2 (sg13
 within 1 fF: a sign-steered 6-bit MIM array takes out the coarse part in steps of about 50 fF, and a
 10-bit R-2R ladder of rppd resistors trims the rest in the charge domain, in steps of about 0.14 fF, well
 below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 MHz clock and is done at the
-19th clock edge after reset.
+19th clock edge after reset. A correlated-double-sampling gain stage between the charge amplifier and the
+comparator takes its reference after the amplifier's reset has opened and settled, so the charge that the
+reset freezes and the held VCM's noise cancel in the decision. After DONE its output SOUT is the channel's
+readout.
 
 ```
              VDD  IBIAS                         CLK  RST_N
@@ -19,9 +22,10 @@ below the smallest MIM capacitor. A SystemVerilog SAR runs the search from a 1 M
        |  fine: R-2R ladder, Coff 240 fF  |      |      | codes    ^ CMP
        |  charge-transfer bit drivers     |<-----+------+          |
        |                                         |                 |
-       +--[chargeamp: PMOS folded cascode, Cf 160 fF, reset]--OUT--+--[comparator: hold,
-                                                 |                      preamp, StrongARM]
-                        phases (kit cells): PHR, PHX, STB, SCK <-- CLK
+       +--[chargeamp: folded cascode, Cf 160 fF]--OUT--[cdsstage: Cs 50 fF, Cfs 10 fF]--SOUT--+
+                                                 |                                            |
+                 phases (kit cells, reference timer):       [comparator: hold, preamp, StrongARM]
+                 PHR, PHS, PHX, STB, SCK <-- CLK             SOUT is also the readout after DONE
 ```
 
 ## Results

@@ -1,6 +1,6 @@
 # Fine-trim DNL and INL of the model
 
-Command: `make dnl`, 2026-12-23 08:17 UTC. Each corner's ladder comes from the 1024-code DC sweep of the
+Command: `make dnl`, 2026-12-23 22:36 UTC. Each corner's ladder comes from the 1024-code DC sweep of the
 fine block and Coff from the charge bench, both simulated at that corner (schematic of the fine
 block), and the model turns them into fF of mismatch. DNL and INL are against the end-point
 line; the tables are in dnl/CORNER.txt.

@@ -1,6 +1,6 @@
 # Mismatch sweep through the model
 
-Command: `make sweep`, 2026-12-23 19:41 UTC. At each corner the model takes its parameters from the block
+Command: `make sweep`, 2026-12-23 23:33 UTC. At each corner the model takes its parameters from the block
 benches run there (charge, ladder, noise and cmp_offset, schematic with the extracted comparator)
 and runs the SAR logic through 2000 mismatch values from -1.5 to +1.5 pF, then four outside
 the trim's range (-5, -4, +4 and +5 pF). Each value draws its comparator trip point from a normal
@@ -11,19 +11,46 @@ and every decision draws the decision noise. The sweep runs twice, with the offs
 
 The decision noise at each corner is the noise bench's estimate there times the larger of 1 and the
 transistor noise check's ratio of measured scatter to estimate. That check runs at typical alone and
-measured 327 aF rms against its estimate of 455 aF, so the factor is 1.000 at every corner.
+measured 325 aF rms against its estimate of 415 aF, so the factor is 1.000 at every corner.
 The same sweeps without the decision noise draw the same trip points and show the share of the
 offsets and the quantisation.
 
 | corner | offset mean (mV) | offset sigma (mV) | samples | noise estimate (aF rms) | noise used (aF rms) |
 |---|---|---|---|---|---|
-| tt | 0.533 | 0.979 | 30 | 586 | 586 |
-| ss_cold | 0.367 | 0.761 | 30 | 558 | 558 |
-| ff_hot | 1.300 | 1.766 | 30 | 610 | 610 |
+| tt | 0.008 | 1.563 | 30 | 529 | 529 |
+| ss_cold | -0.125 | 1.357 | 30 | 503 | 503 |
+| ff_hot | 0.542 | 2.154 | 30 | 577 | 577 |
 
 The residual is the net mismatch that the final codes leave, in fF, and its 99 % point is taken as
 the magnitude of the mean plus 2.58 sigma. The rows marked both pool the two seed pairs. The values
 are in sweep/CORNER_seeds_OFFSET_NOISE.txt and sweep/CORNER_seeds_OFFSET_NOISE_no_noise.txt.
+
+| corner | noise (aF rms) | seeds | mean (fF) | sigma (fF) | worst (fF) | 99 % point (fF) | beyond 1 fF | cycles | SAT in range | SAT outside |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 529 | 11, 1 | -0.066 | 0.417 | -1.542 | 1.141 | 44 of 2000 | 19 | 0 | 4 of 4 |
+| tt | 529 | 37, 5 | -0.067 | 0.409 | 1.674 | 1.121 | 42 of 2000 | 19 | 0 | 4 of 4 |
+| tt | 529 | both | -0.066 | 0.413 | 1.674 | 1.131 | 86 of 4000 | 19 | 0 | 8 of 8 |
+| tt | 0 | 11 | -0.073 | 0.122 | -0.518 | 0.389 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| tt | 0 | 37 | -0.069 | 0.126 | -0.510 | 0.394 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| tt | 0 | both | -0.071 | 0.124 | -0.518 | 0.391 | 0 of 4000 | 19 | 0 | 8 of 8 |
+| ss_cold | 503 | 11, 1 | -0.085 | 0.389 | -1.678 | 1.088 | 27 of 2000 | 19 | 0 | 4 of 4 |
+| ss_cold | 503 | 37, 5 | -0.087 | 0.388 | -1.361 | 1.089 | 31 of 2000 | 19 | 0 | 4 of 4 |
+| ss_cold | 503 | both | -0.086 | 0.388 | -1.678 | 1.088 | 58 of 4000 | 19 | 0 | 8 of 8 |
+| ss_cold | 0 | 11 | -0.092 | 0.118 | -0.536 | 0.397 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| ss_cold | 0 | 37 | -0.087 | 0.121 | -0.469 | 0.398 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| ss_cold | 0 | both | -0.089 | 0.119 | -0.536 | 0.397 | 0 of 4000 | 19 | 0 | 8 of 8 |
+| ff_hot | 577 | 11, 1 | -0.011 | 0.447 | 1.734 | 1.165 | 54 of 2000 | 19 | 0 | 4 of 4 |
+| ff_hot | 577 | 37, 5 | -0.027 | 0.454 | -1.715 | 1.199 | 67 of 2000 | 19 | 0 | 4 of 4 |
+| ff_hot | 577 | both | -0.019 | 0.451 | 1.734 | 1.182 | 121 of 4000 | 19 | 0 | 8 of 8 |
+| ff_hot | 0 | 11 | -0.030 | 0.159 | -0.550 | 0.440 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| ff_hot | 0 | 37 | -0.023 | 0.163 | -0.600 | 0.443 | 0 of 2000 | 19 | 0 | 4 of 4 |
+| ff_hot | 0 | both | -0.027 | 0.161 | -0.600 | 0.442 | 0 of 4000 | 19 | 0 | 8 of 8 |
+
+The pooled 99 % point with the decision noise exceeds the specification's 1 fF at tt, ss_cold and ff_hot, and the one without it at no corner.
+
+## Previous record
+
+The record that this one replaced came from `make sweep`, 2026-12-23 19:41 UTC.
 
 | corner | noise (aF rms) | seeds | mean (fF) | sigma (fF) | worst (fF) | 99 % point (fF) | beyond 1 fF | cycles | SAT in range | SAT outside |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -45,19 +72,3 @@ are in sweep/CORNER_seeds_OFFSET_NOISE.txt and sweep/CORNER_seeds_OFFSET_NOISE_n
 | ff_hot | 0 | 11 | -0.340 | 0.393 | -1.762 | 1.354 | 91 of 2000 | 19 | 0 | 4 of 4 |
 | ff_hot | 0 | 37 | -0.355 | 0.400 | -1.680 | 1.386 | 113 of 2000 | 19 | 0 | 4 of 4 |
 | ff_hot | 0 | both | -0.348 | 0.396 | -1.762 | 1.370 | 204 of 4000 | 19 | 0 | 8 of 8 |
-
-The pooled 99 % point with the decision noise exceeds the specification's 1 fF at tt, ss_cold and ff_hot, and the one without it at ff_hot.
-
-## Previous record
-
-The record that this one replaced came from `make sweep`, 2026-12-23 08:52 UTC.
-Its table had no 99 % point, so that column is computed here from its mean and sigma.
-
-| corner | offset sigma (mV, samples) | noise (aF rms) | mean (fF) | sigma (fF) | worst (fF) | beyond 1 fF | cycles | SAT in range | SAT outside | 99 % point (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.979 (30) | 891 | -0.123 | 0.659 | -1.968 | 25 | 19 | 0 | 4 of 4 | 1.823 |
-| tt, no noise | 0.979 (30) | 0 | -0.135 | 0.269 | -1.014 | 1 | 19 | 0 | 4 of 4 | 0.829 |
-| ss_cold | 0.761 (30) | 908 | -0.101 | 0.698 | 2.368 | 28 | 19 | 0 | 4 of 4 | 1.902 |
-| ss_cold, no noise | 0.761 (30) | 0 | -0.138 | 0.239 | -0.935 | 0 | 19 | 0 | 4 of 4 | 0.755 |
-| ff_hot | 1.766 (30) | 861 | -0.376 | 0.766 | -2.520 | 46 | 19 | 0 | 4 of 4 | 2.352 |
-| ff_hot, no noise | 1.766 (30) | 0 | -0.388 | 0.431 | -1.723 | 17 | 19 | 0 | 4 of 4 | 1.500 |
