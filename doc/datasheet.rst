@@ -6,7 +6,9 @@ cancels the mismatch between the two sensor halves, so that the charge amplifier
 sensor's signal and not its parasitic imbalance. The coarse array steers up to 63 MIM units of about
 50 fF to either side of the mismatch. The fine trim drives a 240 fF capacitor from a 10-bit R-2R ladder,
 which acts as a capacitor of up to about 72 fF each way in steps of about 0.14 fF. The SAR logic finds both
-codes in 19 clock cycles and then holds them.
+codes in 19 clock cycles and then holds them. A correlated-double-sampling gain stage sits between the
+charge amplifier and the comparator, and after DONE its output SOUT is the sensor's signal for the hub's
+converter.
 
 Functions
 ---------
@@ -20,10 +22,15 @@ Functions
 - Fine trim: R-2R ladder of rppd (unit 50 kOhm, 2 um by 384 um, for 10-bit matching) whose output moves a
   240 fF MIM capacitor on IN by the code's share of the 0.4 VDD swing. It draws about 23 uA in sense and
   15 uA in reset at tt.
-- Comparator: a hold capacitor keeps OUT's reset level, a resistively loaded preamp with a
+- Gain stage: a switched-capacitor stage (Cs 50 fF, Cfs 10 fF, a PMOS-input five-transistor OTA) between
+  OUT and the comparator. Its reset opens about three sense time constants after the amplifier's, so the
+  charge that the amplifier's reset froze cancels in SOUT. It gains 3.1 to 3.3 (12.2 to 13.8 mV/fF at
+  SOUT, noise bench test cycles at the three corners), and SOUT is the readout after DONE.
+- Comparator: a hold capacitor keeps SOUT's reset level, a resistively loaded preamp with a
   common-centroid PMOS pair drives a PMOS-input StrongARM, and a NOR latch keeps the decision until the
   next strobe. It is drawn (3,684 um2) and simulated from its extraction in every channel bench.
-- Phases: kit delay cells make PHR, PHX, STB and SCK from CLK.
+- Phases: kit delay cells make PHR, PHX, STB and SCK from CLK, and a timer from the bias current opens
+  the gain stage's reset (PHS) and raises PHX about 140 ns after the amplifier's reset opens.
 - SAR logic (SystemVerilog): sign, six coarse decisions and ten fine decisions, with DONE and SAT.
 
 Pins
@@ -54,6 +61,10 @@ Pins
    * - SIGN, C5 to C0, F9 to F0
      - input
      - trim codes from the SAR logic
+   * - SOUT
+     - analog output
+     - readout after DONE, the gain stage's output (rests near 0.3 VDD, about 13 mV/fF, load 20 fF or
+       less)
    * - SCK
      - output
      - logic clock for the SAR logic, 3 td after each fall of CLK
@@ -409,9 +420,11 @@ capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparat
 Measured figures
 ----------------
 
-The figures come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (commit "Charge
-amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA branch left the reset after a SIGN change
-unsettled at tt and ff_hot"). Every channel bench
+The figures in this table come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 of
+the channel before the gain stage (commit "Charge amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA
+branch left the reset after a SIGN change unsettled at tt and ff_hot"). The clean-clone run of the channel
+with the gain stage, whose figures are in the README's results table and in the Readout, Decision noise
+and Residual spread sections, gave residuals of -0.217 to +0.178 fF in 19 cycles and 185 to 186 uA at tt. Every channel bench
 simulates the comparator extracted from its layout and the other blocks from their schematics; the
 comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
 with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
@@ -518,171 +531,106 @@ and the residual over 2000 mismatches and two seed pairs at each corner, with th
 Decision noise
 --------------
 
-Every decision carries the noise of two samples. When the reset opens, IN keeps the charge that the
-amplifier's noise and the held VCM's have put on it at that instant, and the loop carries that charge to
-OUT by the strobe. At the strobe, OUT also carries the noise of the sense phase itself, which the
-comparator sees through its preamp (about 10 ns). Noise slower than the 490 ns between the two samples
-sits in both and cancels. ngspice's devices are silent in a transient, so the noise bench estimates one
-decision from two ``.noise`` runs with every source's spectrum kept. The reset run's output is the frozen
-charge referred to OUT (IN against VCM over the input capacitance, less what the plates, the electrodes and
-Coff carry behind it, plus the hold switch's own noise), and the sense run's is OUT weighted by the preamp's
-response. For each source the two are combined with the double-sampling term
-−2 √(S_sense S_reset) cos(2π f T), which takes the two transfers as opposite in sign. The comparator's own
-devices add their noise at the preamp's output over its gain. The sum is referred to the input by the
-gain of a transient test cycle in the same deck (10 fF added in the second of two clocked cycles). The
-estimate leaves out the StrongARM's own noise and the td between the hold sample and the reset's opening.
+Every decision is the difference of two samples of OUT taken in the sense phase, the gain stage's
+reference and the strobe, about 330 ns apart. The charge that the amplifier's reset froze on IN and the
+held VCM's sample have mostly reached OUT by the reference, so they sit in both samples and cancel (the
+share left, eps, is measured in the noise bench with charge pulses into IN and into the held VCM just after
+the reset opens). What does not cancel is OUT's sense noise: it is taken twice, and only its part below a
+few MHz is common to the two samples. ngspice's devices are silent in a transient, so the noise bench
+estimates one decision from ``.noise`` runs with every source's spectrum kept: SOUT at the strobe as the
+preamp sees it, the charge that the stage freezes when its reset opens (with the amplifier in sense), and
+the amplifier's frozen charge in reset. The first two combine per source with the double-sampling term
+−2 √(S_strobe S_reference) cos(2π f T), the third enters weighted by eps, and the comparator's devices add
+their noise at the preamp's output over its gain. The sum is referred to the input by the gain at SOUT of
+a transient test cycle in the same deck. The estimate leaves out the StrongARM's own noise and the
+comparator's hold of SOUT at the clock's rise.
 
 The budget at the three corners (``make noise-budget``, doc/records/noise_budget.md, schematic with the
-extracted comparator, in aF rms):
+extracted comparator, in aF rms; the reference time and eps from the same runs):
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 12 12 12 14 12
+   :widths: 12 11 11 11 11 12 12 10 10
 
    * - Corner
      - Estimate
-     - Sense part
-     - Reset part
+     - Strobe
+     - Reference
      - Cross term
-     - Preamp
-     - Gamma (pair alone)
+     - Frozen, in full
+     - Frozen, left
+     - eps
      - Gain (mV/fF)
    * - tt
-     - 572
-     - 374
-     - 477
-     - −202
-     - 29
-     - 7.51 (3.48)
-     - 4.14
+     - 529
+     - 378
+     - 434
+     - −228
+     - 485
+     - 32
+     - 6.6 %
+     - 13.45
    * - ss_cold
-     - 546
-     - 353
-     - 463
-     - −203
-     - 22
-     - 7.03 (3.41)
-     - 3.71
-   * - ff_hot
-     - 596
-     - 406
+     - 503
+     - 357
+     - 417
+     - −222
      - 477
-     - −196
-     - 48
-     - 8.92 (3.50)
-     - 4.49
+     - 21
+     - 4.3 %
+     - 12.22
+   * - ff_hot
+     - 577
+     - 435
+     - 475
+     - −288
+     - 486
+     - 40
+     - 8.3 %
+     - 13.79
 
-By contributor at tt, each group adding its parts in power (the cross term removes power):
+By contributor at tt, each group adding its parts in power:
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+   :widths: 40 15 15
 
    * - Contributor
-     - Reset, below 10 MHz
-     - Reset, above
-     - Sense, below 10 MHz
-     - Sense, above
      - Total
      - Share
    * - Input pair
-     - 258
-     - 146
-     - 239
-     - 59
-     - 352
+     - 325
      - 38 %
    * - Folding sinks
-     - 209
-     - 118
-     - 187
-     - 55
-     - 301
-     - 28 %
+     - 286
+     - 29 %
    * - PMOS mirror
-     - 178
-     - 94
-     - 164
-     - 42
-     - 241
-     - 18 %
-   * - Held VCM
-     - 114
-     - 83
-     - 36
-     - 0
-     - 145
-     - 6 %
+     - 229
+     - 19 %
    * - Excitation string and coarse drivers
-     - 96
-     - 44
-     - 85
-     - 23
-     - 138
+     - 133
      - 6 %
-   * - Tail and bias
-     - 47
-     - 52
-     - 39
-     - 19
-     - 80
-     - 2 %
-   * - Comparator (preamp part 29)
-     - 11
-     - 42
-     - 5
-     - 6
-     - 53
-     - 1 %
-   * - Others (cascodes, reset switch, sensor, ladder, logic)
-     -
-     -
-     -
-     -
-     - 76
-     - 2 %
+   * - Gain stage
+     - 119
+     - 5 %
+   * - Others (tail and bias, cascodes, held VCM, sensor, ladder, comparator)
+     - 90
+     - 3 %
 
-Both parts behave like kT/C on the 6.6 pF input, so the pair's current does not lower its own share. What
-the amplifier can change is how much its other devices add, expressed as gamma in
-q² τ = γ kT (C_f + C_in)² / g_m over the sense part of the amplifier's devices (τ from the closed loop's
-−3 dB frequency, g_m of one pair device). The pair alone gives about 3.5. The folding sinks (18 uA) and the
-PMOS mirror (6 uA) sit in weak inversion, so their drain noise goes with their current, and they add 0.73
-and 0.47 times the pair's own power. Cutting the cascode branch to 2 uA lowers the estimate to about
-500 to 550 aF, but every way tried so far also slowed the reset after a SIGN change, which must absorb
-2.5 pC and settle IN to 12 uV before the hold opens (estimates from before the integration fix of
-"Noise budget counted a segment twice" in the design failures, about 2.4 % high):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 44
-
-   * - Change
-     - Estimate (tt, ss_cold, ff_hot)
-     - Why it was not kept
-   * - Sinks 14 uA, pair 12 uA, 2 uA branch
-     - 525, 511, 546 aF
-     - IN 20.6 uV at ss_cold and +0.6 pF, 454 uV at ss, 85 C, 1.08 V with slow passives (cal)
-   * - Sinks 18 uA, pair 16 uA, 2 uA branch
-     - 516, 498, 533 aF
-     - IN 15 to 30 uV at tt and ff_hot whenever SIGN is 1 (clean-clone sign-off run)
-   * - VCM hold capacitor 8 pF (with the 14 uA sinks)
-     - 520, 515, 528 aF
-     - IN 31 uV at tt; VCM recovers over 200 ns after the SIGN decision
-   * - Mirror degenerated by 100 kOhm, 4 pF on each excitation rail
-     - 610 and 560 aF at tt
-     - raised the noise (design failures)
-
-So the design keeps its amplifier, and the budget shows what stops the decision noise at about 0.55 to
-0.60 fF: the sinks' and mirror's current, which the reset's slewing needs. The correlated-double-sampling
-stage of the specification's later work takes the reset part out of the decision instead.
+Before the stage the estimate was 572, 546 and 596 aF, 477 aF of it at tt the frozen charge. The stage
+takes that out, but the reference sample carries OUT's wideband noise unfiltered, so the estimate falls
+only to 503 to 577 aF. A smaller Cfs (10 fF instead of 12.5 fF) and a resistor ahead of Cs did not move it
+(design failures, "Decision noise with the gain stage"). Lower noise needs more capacitance at OUT with
+more transconductance, to keep the sense time constant inside the timing budget. The amplifier's own
+changes tried before the stage, which slowed the reset after a SIGN change, are in the design failures.
 
 A transient check on transistors (``make noise-check``, doc/records/noise_check.md) injects seeded noise
-currents across the pair, the sinks and the mirror, sized from ``.noise``, and measures the step at the
-strobe over 64 decisions at tt. It measured 327 aF rms against 444 aF that the estimate gives for the
-same six sources (455 aF in its record, from before the integration fix), outside the 95 % band of 367
-to 522 aF, so the check is a miss and the estimate errs
-high for these sources (design failures, "Noise check below its estimate"). The residual sweep draws the
-larger of the two, the estimate.
+currents across the pair, the sinks and the mirror, sized from ``.noise``, and measures SOUT's step over 64
+decisions at tt. It measured 325 aF rms against 415 aF that the estimate gives for the same six sources,
+below the 95 % band of 343 to 488 aF, so the check is a miss and the estimate errs high for these
+sources. Runs with the sources on only in sense and only in reset put the whole shortfall in the sense
+phase (design failures, "Noise check below its estimate"). The residual sweep draws the larger of the
+two, the estimate.
 
 Residual spread
 ---------------
@@ -690,9 +638,10 @@ Residual spread
 The transient runs are noiseless, so the residual figures above show where the search lands, not how far
 one calibration scatters from the next. ``make sweep`` runs the model through 2000 mismatches from -1.5 to
 +1.5 pF at each corner, twice with two seed pairs. Each value draws its comparator trip point from the mean
-and sigma of 30 cmp_offset samples of the extracted comparator at that corner, and every decision draws
-the decision noise (doc/records/sweep.md, model with parameters from the schematic with the extracted
-comparator). The figure that counts is the 99 % point, |mean| + 2.58 sigma, of both seed pairs pooled:
+and sigma of 30 cmp_offset samples of the extracted comparator at that corner, referred through the gain
+stage, and every decision draws the decision noise (doc/records/sweep.md, 2026-12-23, model with
+parameters from the schematic with the extracted comparator). The figure that counts is the 99 % point,
+|mean| + 2.58 sigma, of both seed pairs pooled:
 
 .. list-table::
    :header-rows: 1
@@ -706,56 +655,54 @@ comparator). The figure that counts is the 99 % point, |mean| + 2.58 sigma, of b
      - 99 % point
      - Beyond ±1 fF
    * - tt
-     - 0.53, 0.98 mV
-     - 586 aF
-     - −0.20 fF
-     - 0.50 fF
-     - 1.48 fF
-     - 245 of 4000
+     - 0.01, 1.56 mV
+     - 529 aF
+     - −0.07 fF
+     - 0.41 fF
+     - 1.13 fF
+     - 86 of 4000
    * - tt, no noise
-     - 0.53, 0.98 mV
+     - 0.01, 1.56 mV
      - none
-     - −0.20 fF
-     - 0.24 fF
-     - 0.82 fF
-     - 2 of 4000
+     - −0.07 fF
+     - 0.12 fF
+     - 0.39 fF
+     - 0 of 4000
    * - ss_cold
-     - 0.37, 0.76 mV
-     - 558 aF
-     - −0.17 fF
-     - 0.46 fF
-     - 1.37 fF
-     - 171 of 4000
+     - −0.13, 1.36 mV
+     - 503 aF
+     - −0.09 fF
+     - 0.39 fF
+     - 1.09 fF
+     - 58 of 4000
    * - ss_cold, no noise
-     - 0.37, 0.76 mV
+     - −0.13, 1.36 mV
      - none
-     - −0.17 fF
-     - 0.21 fF
-     - 0.72 fF
+     - −0.09 fF
+     - 0.12 fF
+     - 0.40 fF
      - 0 of 4000
    * - ff_hot
-     - 1.30, 1.77 mV
-     - 610 aF
-     - −0.34 fF
-     - 0.60 fF
-     - 1.90 fF
-     - 576 of 4000
+     - 0.54, 2.15 mV
+     - 577 aF
+     - −0.02 fF
+     - 0.45 fF
+     - 1.18 fF
+     - 121 of 4000
    * - ff_hot, no noise
-     - 1.30, 1.77 mV
+     - 0.54, 2.15 mV
      - none
-     - −0.35 fF
-     - 0.40 fF
-     - 1.37 fF
-     - 204 of 4000
+     - −0.03 fF
+     - 0.16 fF
+     - 0.44 fF
+     - 0 of 4000
 
 Every search took 19 cycles, no value in range raised SAT, and the values outside the trim's range (-5,
--4, +4 and +5 pF) raised it at every corner. The previous record (200 values, the earlier noise estimate
-of 861 to 908 aF) gave 99 % points of 1.82, 1.90 and 2.35 fF. The decision noise is drawn from the
-estimate, which lies above the transient check's scatter (Decision noise), and the sweep drew 586, 558
-and 610 aF, the figures from before the budget's integration fix (2.4 % above the corrected ones), so
-these figures lean to the pessimistic side. The comparator's offset at ff_hot, 1.77 mV of sigma about a mean of 1.30 mV, leaves the
-99 % point above 1 fF there even without noise; the specification judges that sigma at tt and ss_cold
-only.
+-4, +4 and +5 pF) raised it at every corner. Before the gain stage the same sweep gave 99 % points of
+1.48, 1.37 and 1.90 fF, and 0.82, 0.72 and 1.37 fF without the noise. The stage divides the comparator's
+offset by its gain of about 3.2, so without noise the residual now stays within ±0.6 fF, and the decision
+noise is what keeps the 99 % point above 1 fF at every corner. It is drawn from the estimate, which lies
+above the transient check's scatter (Decision noise), so these figures lean to the pessimistic side.
 
 Known limitations
 -----------------
@@ -763,9 +710,18 @@ Known limitations
 - ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
   cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
   run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The decision noise, about 0.55 to 0.60 fF rms per decision (estimate), puts 4 to 14 % of calibrations outside
-  ±1 fF in the model's sweep, and the comparator's offset at ff_hot puts 5 % there on its own. The transient
-  check of the noise measured about 30 % less than the estimate for its sources, which is not explained yet.
+- The decision noise, about 0.50 to 0.58 fF rms per decision (estimate), puts 1.5 to 3 % of calibrations
+  outside ±1 fF in the model's sweep, against none without it. The transient check of the noise measured
+  about 22 % less than the estimate for its sources, all of it in the sense phase, which is not explained
+  yet.
+- OUT swings 250 to 370 mV at every PHX rise and settles with about 45 ns, so SOUT still moves by 0.2 to
+  0.7 fF (input-referred) in the last 50 ns before the strobe. The same cycle gives the decision and the
+  readout, so the trim absorbs it, but a signal's reading carries part of it.
+- The gain stage's OTA has an open-loop gain of only about 24, so the stage gains about 3.2 rather than 5
+  and the readout bends by 1.2 % at 10 fF at ff_hot.
+- The reference timer follows the supply and the MIM capacitors, not the sense time constant; at the
+  crossings of the supply and temperature ranges its wait falls to 2.5 time constants, and up to 7.6 % of
+  a step on the held VCM then reaches the decision (second design review).
 - The model leaves out the channel's own offset before trim; its residual agrees with the transistors'
   within 0.3 fF at every corner all the same.
 - The logic flow times both corners with the parasitics that the flow extracted at its typical rules.

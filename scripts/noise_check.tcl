@@ -279,13 +279,7 @@ proc noise_check::counted_steps {path count test_indices} {
         if {[::steps::value_at $wave test [expr {($t_open + $t_strobe) / 2.0}]] > $level} {
             lappend tested [llength $result]
         }
-        set t_reference {}
-        foreach t $references {
-            if {$t > $t_open && $t < $t_strobe} {
-                set t_reference $t
-                break
-            }
-        }
+        set t_reference [::steps::first_between $references $t_open $t_strobe]
         if {$t_reference eq ""} {
             fail "$path: PHS does not fall between the opening at $t_open s and its strobe"
         }

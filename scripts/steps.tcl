@@ -170,6 +170,16 @@ proc steps::value_at {wave name t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# First of the edge times strictly between start and stop, or {} when none is
+proc steps::first_between {times start stop} {
+    foreach t $times {
+        if {$t > $start && $t < $stop} {
+            return $t
+        }
+    }
+    return {}
+}
+
 # Lowest and highest value over [start, stop], both ends interpolated
 proc steps::range_over {wave name start stop} {
     set times [dict get $wave time]
@@ -396,13 +406,7 @@ proc steps::mode_cal {path mismatch} {
     foreach cycle $cycles {
         lassign $cycle t_open t_strobe
         if {$t_strobe > $t_ninth} {
-            set t_sense {}
-            foreach t $sense_starts {
-                if {$t > $t_open && $t < $t_strobe} {
-                    set t_sense $t
-                    break
-                }
-            }
+            set t_sense [first_between $sense_starts $t_open $t_strobe]
             if {$t_sense eq ""} {
                 fail "$path: no PHX rise between the opening at $t_open and its strobe"
             }

@@ -31,42 +31,41 @@ readout.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit "Charge amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA branch left the reset
-after a SIGN change unsettled at tt and ff_hot"), which ended SIGNOFF PASS for the comparator and SIGNOFF
-OPEN for the channel, with exit 0 and all five planted faults caught. The comparator is drawn: its own
-rows come from its extracted layout, and every channel bench simulates that extraction with the other
-blocks on their schematics. The model's figures come from the model with parameters from those benches at
-the same corner. All 20 cal runs and the three cal runs of the model bench completed. `signoff/pending`
-lists every row that is not met, with its figure.
+2026-12-23 of the commit that added the correlated-double-sampling gain stage. The comparator ended SIGNOFF
+PASS; the channel ended SIGNOFF FAIL (exit 2), because two items were not on the pending list then: the
+stage's recovery row at ss_cold and the Coff fault, whose span run at ss_cold stopped in ngspice. Both are
+now listed in `signoff/pending`. The comparator is drawn: its own rows come from its extracted layout, and
+every channel bench simulates that extraction with the other blocks on their schematics. All 20 cal runs
+completed.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within ±1 fF | -0.303 to -0.021 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
-| Residual offset, stretch | within ±0.5 fF | -0.303 to -0.021 fF | cal, as above | met (stretch) |
-| Residual with mismatch in every block | within ±1 fF (own row) | -0.343 to -0.193 fF | cal, tt, +0.6 pF, three samples | met |
-| Residual with mismatch, outer corners | within ±1 fF (own row) | -0.565 to +0.065 fF | cal, ss_cold and ff_hot, +0.6 pF, two samples each | met |
-| Clock cycles to DONE | 20 or fewer | 19 | cal, as above | met |
-| Supply current during calibration | 300 uA or less | 156.1 to 157.9 uA | cal, tt at five mismatches | met |
-| Offset before trim (reported) | none | 0.96 to 1.20 fF | cal, three corners at 0 pF | printed |
+| Residual offset after trim | within ±1 fF | -0.217 to +0.178 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
+| Residual with mismatch in every block | within ±1 fF (own row) | +0.023 to +0.065 fF (tt), +0.055 to +0.224 fF (ss_cold, ff_hot) | cal, +0.6 pF, 3 and 2+2 samples | met |
+| Clock cycles to DONE | 20 or fewer | 19 | cal | met |
+| Supply current during calibration | 300 uA or less | 185.3 to 186.2 uA | cal, tt at five mismatches | met |
+| Offset before trim (reported) | none | -0.59 to +0.41 fF | cal, three corners at 0 pF | printed |
 | Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
-| Mean fine step | 0.3 fF or less | 0.127 to 0.155 fF | span, three corners | met |
-| Comparator offset sigma, extracted layout | 2 mV or less | 0.98 (tt) and 0.76 mV (ss_cold) | cmp_offset, 30 samples each, signoff/comparator.toml | met |
-| Comparator offset sigma, stretch | 1 mV or less | 0.98 mV | cmp_offset | met (stretch) |
-| Comparator DRC and LVS | zero errors, match | zero errors, match (3,684 um2, 171 fF of wiring) | signoff/comparator.toml | met |
-| Charge amplifier phase margin | 60 degrees or more | 106.2 to 119.2 degrees | stab, sense and reset, three corners (sense point at full bias) | met |
-| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch, own row) | 558 to 610 aF rms as printed (546 to 596 aF after the budget's integration fix) | noise, source by source, three corners | printed, stretch missed |
-| IN settling before the hold opens | 12 uV or less | 0.53 to 4.11 uV | cal | met |
-| Held VCM change across PHX | 10 uV or less | 5.4 to 72.4 uV (72.4 uV at ff_hot) | cal | missed, open |
-| Lowest OUT in PHX, span bench | 0.25 V or more | 0.027 V | span, ss_cold | missed, open |
-| CMP held between strobes | 0 errors | 0 | cmp_timing, three corners | met |
-| Fine ladder DNL at major transitions | 1 LSB or less | 0.005 to 0.030 LSB | weights, three corners | met |
-| Fine ladder DNL, 30 mismatch samples | 1 LSB or less | 0.62 LSB | weights, tt | met |
-| Model against transistors | 0.3 fF or less | 0.015 to 0.046 fF | model, one cal at +0.6 pF and the block benches at each corner | met |
-| Model's fine-trim span, each end | 60 fF or more (own row) | 64.8 to 79.1 fF | model_span, three corners | met |
-| SAR bench around the model | 0 failures, 50 checks or more | 0 failures in 959 checks | sar (Icarus), design values | met |
-| Reset test | 0 unknown outputs | 0 | reset (Icarus) | met |
-| Stock OpenROAD flow of the SAR logic | 0 violations, no negative slack | 0 violations, setup slack 12.87 ns, hold slack 0.116 ns | flow, slow and fast corners, 5 % derate | met |
-| Planted faults | each caught | Coff at half size (twice), preamp inputs swapped, centroid wiring swapped, fine keep condition inverted | span and model_span, cmp_timing, lvs, sar | caught |
+| Mean fine step | 0.3 fF or less | 0.127 to 0.155 fF | span | met |
+| Comparator offset sigma, extracted layout | 2 mV or less | signoff/comparator.toml, 30 samples at tt and ss_cold | cmp_offset | met (SIGNOFF PASS) |
+| Charge amplifier phase margin | 60 degrees or more | 104.4 to 114.6 degrees | stab, sense and reset, three corners | met |
+| Gain stage phase margin, reset and amplifying | 60 degrees or more (own rows) | 86.6 to 88.9 and 126.9 to 129.4 degrees | stage_stab, three corners | met |
+| Gain at SOUT | 12 to 22 mV/fF (own rows) | 12.25 to 14.13 (stage), 12.30 to 13.90 (readout) | stage, readout | met |
+| Share of a step at the reset's opening in the decision | 10 % or less (own rows) | IN 2.5 to 6.1 %, held VCM 4.3 to 8.3 % | noise, three corners | met |
+| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch) | 502 to 577 aF rms | noise | printed, stretch missed |
+| SOUT movement in the last 50 ns before the strobe | 20 aF or less (own row) | 231 to 707 aF | stage | missed, open |
+| Stage linear range, positive and negative steps | 10 fF or more (own rows) | 5 to 20 fF and 10 fF | stage | positive missed at ff_hot, open |
+| Recovery after a railed trial | 20 aF or less (own row) | 4.6 to 85 aF | stage | missed at ss_cold, open |
+| Readout linear range after calibration | 10 fF or more (own row) | 2 fF (ff_hot), 10 fF (tt, ss_cold) | readout, +0.6 pF | missed at ff_hot, open |
+| IN settling before the hold opens | 12 uV or less | 0.74 to 3.65 uV | cal | met |
+| Held VCM change across PHX | 10 uV or less | 4.6 to 55.2 uV | cal | missed, open |
+| Lowest OUT in PHX, span bench | 0.25 V or more | 0.022 V | span, ss_cold | missed, open |
+| CMP held between strobes | 0 errors | 0 | cmp_timing | met |
+| Fine ladder DNL, nominal and 30 samples | 1 LSB or less | 0.005 to 0.030 and 0.62 LSB | weights | met |
+| Model against transistors | 0.3 fF or less | 0.102 to 0.271 fF | model, three corners | met |
+| Model's fine-trim span | 60 fF or more (own row) | 64.8 to 79.1 fF | model_span | met |
+| SAR bench, reset test, OpenROAD flow | as before | 0 failures in 959 checks, 0 unknowns, 0 violations, slack 12.87 / 0.116 ns | sar, reset, flow | met |
+| Planted faults | each caught | 3 of 4 judged items caught; the Coff fault's span run stopped at ss_cold | faults | open |
 
 Five faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy of the
 project: Coff written as 120 fF, which must fail the fine span on transistors (span bench) and, as a second
@@ -82,14 +81,14 @@ model bench then runs one transistor cal and the model at the same mismatch, wit
 and no noise, and prints the magnitude of the difference of the two residuals.
 
 The decision noise is not seen by the transient runs, whose devices are silent. The noise bench estimates
-it source by source from two `.noise` runs, one for the charge that the reset's opening freezes on IN and
-one for OUT at the strobe, combined with the double sampling of the two and referred by the gain of a
-transient test cycle (datasheet, "Decision noise"). It is 546 to 596 aF rms (`make noise-budget` runs,
-schematic with the extracted comparator), close to the ±1 fF residual, and it is the largest known risk
-of the design. Cutting the amplifier's cascode branch lowered it to about 500 to 550 aF but left the
-reset after a SIGN change unsettled, so it was not kept. `make noise-check` measures the same decision on
-transistors with seeded noise currents, and `make sweep` draws the larger of the two in every decision
-of the model.
+it source by source from `.noise` runs: SOUT at the strobe, the charge that the gain stage freezes at its
+reference, and the charge that the amplifier's reset freezes on IN, weighted by the share of it that the
+reference leaves (datasheet, "Decision noise"). It is 503 to 577 aF rms (`make noise-budget`, schematic
+with the extracted comparator), against 546 to 596 aF before the gain stage: the stage takes out the
+frozen charge but samples OUT's wideband sense noise twice. It remains the largest known risk of the
+design. `make noise-check` measures the same decision on transistors with seeded noise currents (325 aF
+against 415 aF estimated for its sources, a miss below its band), and `make sweep` draws the larger of the
+two in every decision of the model.
 
 The cal runs used to stop at random in ngspice ("timestep too small, cause unrecorded"). The cause is a
 Newton runaway across a switching cascade, which PSP103 turns into NaN and from which ngspice does not
@@ -98,33 +97,22 @@ keep their time steps short after every clock edge to avoid it, and the span ben
 ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
 followed by a full sign-off run and the recorded sweeps.
 
-CPU time of one run of each bench on this machine. The cal, span, cmp_timing, weights, model_span, flow and
-logic lines are from the clean-clone run of commit "Docs from the clean-clone run with the model and the
-logic" (each run with seven to ten others sharing the eight cores, about 1.8 times slower than alone); the
-noise, stab and model lines changed with the noise bench and are the wall times of `signoff sim` runs of
-this design with other runs sharing the machine:
+Wall time of one run of each bench in the clean-clone sign-off run named above (eight runs sharing the
+eight cores, read from the run folders' file times):
 
 | Bench | Runs in CI | Time of one run | Sum |
 |---|---|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 20 | 370 to 500 s (330 to 340 s alone at tt) | 150 min |
-| cmp_offset (one mismatch sample, 8 transients of 655 ns), in signoff/comparator.toml only | 60 | 29 to 90 s | 40 min |
-| span (three runs of 5.3 us) | 3, and 3 in the Coff fault | 236 to 247 s | 12 min, and 12 min |
-| cmp_timing | 3, and 3 in the preamp fault | 81 to 89 s | 4 min, and 4 min |
-| noise (three .noise runs with every source kept, two test cycles, the budget script) | 3 | 95 to 175 s | 7 min |
-| stab (sense operating point with 1 ns steps) | 3 | 100 to 120 s | 6 min |
-| weights | 33 | 3 to 5 s | 2 min |
-| model (one cal and the charge, ladder, noise and cmp_offset benches beside it) | 3 | about 540 s | 27 min |
-| model_span (charge and ladder benches, then the model) | 3, and 3 in the Coff fault | 65 to 91 s | 4 min, and 4 min |
-| flow (ORFS on two cores, then timing at both corners) | 1 | 142 s | 2 min |
-| sar, reset (Icarus) | 1 each, and sar in the logic fault | under 1 s | |
+| cal (23.8 us of the whole channel with the SAR) | 20 | 459 to 645 s | 185 min |
+| readout (31.8 us, the cal run with eight signal cycles) | 3 | 701 to 857 s | 39 min |
+| stage (two runs, 23 cycles of the channel at fixed codes) | 3 | 466 to 474 s | 24 min |
+| noise (four .noise runs, two sense points, five clocked cycles, the budget script) | 3 | 469 to 515 s | 25 min |
+| span | 3, and 3 in the Coff fault | 320 to 361 s | 17 min, and 17 min |
+| stab, stage_stab | 3 each | 89 to 123 s, 76 to 109 s | 11 min |
+| model (one cal and the block benches beside it) | 3 | not read | |
+| cmp_offset, in signoff/comparator.toml only | 60 | as before | |
 
-The comparator's offset samples now run only in its own configuration, which saves 60 samples, and the
-second residual row with mismatch adds four cal runs at ss_cold and ff_hot. The START rerun and the 1 fF
-case are recorded by `make cases` instead of running in CI. The whole of `.ci/run` took 51 min 40 s on 8
-cores in the run named above, with `make noise-check` (three ngspice runs) and then `make sweep` sharing
-the machine throughout, so that figure is not the idle time. The run before the noise bench changed took
-29 min 27 s on an idle machine; the run named above needed 278 CPU-minutes against about 200 then, so
-an idle run is expected near 35 minutes, over the 30 minutes that CI aims at (listed in `signoff/pending`).
+The whole of `.ci/run` took 55 min 7 s on 8 cores with nothing else of weight on the machine, over the 30
+minutes that CI aims at (listed in `signoff/pending`).
 
 ## Using it
 
@@ -157,28 +145,26 @@ The recorded targets are outside CI, which has no time for them. The three trans
 records through `scripts/records.tcl`, with the run's date, its completion and the rows that `signoff sim`
 judged, and the two model ones through `scripts/model_records.tcl`, with the command, the date, each
 corner's parameters and any corner that failed. On
-2026-12-23 (schematic with the extracted comparator) all eleven runs of `make cal-sweep` completed with
+2026-12-23, before the gain stage and not rerun since (schematic with the extracted comparator), all eleven runs of `make cal-sweep` completed with
 residuals of -0.197 to -0.074 fF in 19 cycles; `make cases` reran the search from START in 20 edges to a
 residual of -0.139 fF and trimmed the 1 fF mismatch to -0.040 fF; and `make cal` on a clean clone with
 an empty HOME exited 0 with a residual of -0.115 fF in 19 cycles (15 minutes, with other runs sharing the
-machine). `make dnl` (model, schematic of the fine block) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
-0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from
-the schematic with the extracted comparator, 2026-12-23) drew 2000 mismatches a corner with two seed pairs,
-each with a trip point from its corner's 30 offset samples and the noise estimate in every decision
-(586, 558 and 610 aF, the budget before its integration fix, 2.4 % above the corrected figures; the
-larger against `make noise-check`, which measured 327 aF against 444 aF estimated for its sources and
-missed its band). Every search took 19 cycles and all values outside the range raised SAT.
-|mean| + 2.58 sigma, the 99 % point, is 1.48, 1.37 and 1.90 fF at tt, ss_cold and ff_hot (1.82, 1.90 and
-2.35 fF in the previous 200-value record), and 0.82, 0.72 and 1.37 fF without the noise; 6.1, 4.3 and
-14.4 % of the values end beyond ±1 fF (datasheet, "Residual spread").
+machine). `make dnl` (model, schematic of the fine block, rerun on 2026-12-23 with the gain stage in place and unchanged) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
+0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from the schematic with the extracted comparator, 2026-12-23, with the
+gain stage) drew 2000 mismatches a corner with two seed pairs, each with a trip point from its corner's
+30 offset samples and the noise estimate in every decision (529, 503 and 577 aF, the larger against
+`make noise-check`). Every search took 19 cycles and all values outside the range raised SAT.
+|mean| + 2.58 sigma, the 99 % point, is 1.13, 1.09 and 1.18 fF at tt, ss_cold and ff_hot (1.48, 1.37 and
+1.90 fF before the stage), and 0.39, 0.40 and 0.44 fF without the noise; 2.2, 1.5 and 3.0 % of the values
+end beyond ±1 fF (datasheet, "Residual spread").
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: chargeamp, coarse, fine, comparator, phases, and the top level wicaptrim |
+| `spice/` | one block a file: chargeamp, cdsstage (the gain stage), coarse, fine, comparator, phases, and the top level wicaptrim |
 | `layout/` | the comparator's Magic script and the KLayout script that draws its picture |
-| `benches/` | ngspice decks (cal, retrim, span, cmp_offset, cmp_timing, stab, noise, weights, the model's charge and ladder benches, and the noise check's transient and sizing decks), the MEMS models and the time-step guard |
+| `benches/` | ngspice decks (cal, retrim, readout, span, stage, stage_stab, cmp_offset, cmp_timing, stab, noise, weights, the model's charge and ladder benches, and the noise check's transient and sizing decks), the MEMS models and the time-step guard |
 | `rtl/`, `sim/` | the SAR logic, its d_cosim wrapper and test deck, the SAR bench around the model, the reset test and their runner |
 | `model/` | the real-number model of the channel, the runs that the model bench and the records make of it, and the model bench (`model.tcl`) |
 | `flow/` | the OpenROAD configuration, SDC and script of the SAR logic |
