@@ -482,6 +482,7 @@ proc steps::mode_span {path_high path_low path_mid} {
 # signal is in the linear range when it and every smaller one, of both signs, read within the
 # tolerance (or the floor) of the line.
 proc steps::mode_readout {path} {
+    variable strobe_lead
     variable readout_signals_ff
     variable readout_tolerance
     variable readout_floor_ff
@@ -508,7 +509,7 @@ proc steps::mode_readout {path} {
         incr k
         set delta [expr {[lindex $cycle 2] - $reference}]
         lappend deltas $delta
-        lappend levels [value_at $wave sout [expr {[lindex $cycle 1] - 1e-9}]]
+        lappend levels [value_at $wave sout [expr {[lindex $cycle 1] - $strobe_lead}]]
         if {abs($signal) <= 10.0} {
             set sum_product [expr {$sum_product + $signal * $delta}]
             set sum_square [expr {$sum_square + $signal * $signal}]
