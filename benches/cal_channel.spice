@@ -14,6 +14,7 @@ vclk clks 0 pwl(0 0 1u 0 1.0005u {0.25*vdd} 1.001u {0.5*vdd} 1.0015u {0.75*vdd} 
 + 1.5u {vdd} 1.5005u {0.75*vdd} 1.501u {0.5*vdd} 1.5015u {0.25*vdd} 1.502u 0 2u 0) r=1u
 rclk clks CLK 50
 
+.param guard_delay=0
 .include step_guard.spice
 
 * reset released between clock edges, after two resets at full supply

@@ -44,6 +44,7 @@ vrun clkrun 0 pulse(0 {run*vdd} 1u 2n 2n 498n 1u)
 rclk clks CLK 50
 cramp CLK 0 {run > 0.5 ? 10f : 60n}
 xph VDD 0 CLK PHR PHRB PHX STB SCK PHS PHSB IBTIM phases
+.param guard_delay=0
 .include step_guard.spice
 
 * gain stage's switch drive
@@ -110,6 +111,9 @@ CwIN IN 0 50f
 CwOUT OUT 0 20f
 CwSOUT SOUT 0 20f
 
+* readout pin, loaded by the input of the hub's converter buffer
+csout SOUT 0 20f
+
 * DC paths for the sense operating point, 1 TOhm each (a corner near 1 Hz across
 * the 160 fF feedback capacitor). Without them IN, the held VCM, the stage's
 * summing node and the hold node float in sense, and their DC levels come from
@@ -130,11 +134,11 @@ bfrozen frozen 0 v = {out_per_in}*(v(xamp.VCM) - v(IN)
 + + 1p*v(xsensor.ep) + 1p*v(xsensor.en))/6.8p)
 
 * Stage reference, referred to SOUT. When the stage's switch opens, its summing node
-* keeps the charge on Cs and Cfs (nominal 50 fF and 12.5 fF), which reaches SOUT as a
+* keeps the charge on Cs and Cfs (50.5 fF and 12.6 fF), which reaches SOUT as a
 * signal on OUT does. It is scaled by the stage's measured gain rather than Cs/Cfs,
 * because the OTA's finite gain shrinks both alike, and the two samples must cancel
 * for a slow source on OUT.
-bstage stageref 0 v = -{stage_per_out}*(v(OUT) - v(xstage.sin) + 10f/50f*(v(SOUT) - v(xstage.sin)))
+bstage stageref 0 v = -{stage_per_out}*(v(OUT) - v(xstage.sin) + 12.6f/50.5f*(v(SOUT) - v(xstage.sin)))
 
 .control
 set num_threads=1
@@ -164,7 +168,7 @@ if state_ok = 0
   echo "sense: operating point not in sense, no figures"
   quit
 end
-let excitation = v(xcoarse.VEXH) - v(xcoarse.VEXL)
+let excitation = v(xcoarse.VSH) - v(xcoarse.VSL)
 let out_offset = v(OUT) - v(xamp.VCM)
 let sout_offset = v(SOUT) - v(xcmp.hold)
 let pair_gm = @n.xamp.xm2.nsg13_lv_pmos[gm]

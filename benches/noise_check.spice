@@ -26,6 +26,7 @@ vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
 rclk clks CLK 50
 
 * time-step guard
+.param guard_delay=500n
 .include step_guard.spice
 
 * codes held: SIGN 0, coarse 0, fine 512

@@ -15,6 +15,7 @@ vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
 rclk clks CLK 50
 
 * the cal bench's time-step guard: a span run stopped 0.6 ns into a clock fall at ff with slow passives
+.param guard_delay=500n
 .include step_guard.spice
 
 * the same 1 ns breakpoints through the supply ramp, where a run with Coff at half size stopped

@@ -55,6 +55,7 @@ ibias 0 IBIAS pwl(0 0 1u 10u)
 vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
 rclk clks CLK 50
 
+.param guard_delay=500n
 .include step_guard.spice
 
 * 1 ns breakpoints through the supply ramp, as in the span bench

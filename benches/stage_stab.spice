@@ -79,6 +79,9 @@ CwIN IN 0 50f
 CwOUT OUT 0 20f
 CwSOUT SOUT 0 20f
 
+* readout pin, loaded by the input of the hub's converter buffer
+csout SOUT 0 20f
+
 .control
 set num_threads=1
 

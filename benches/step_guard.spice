@@ -7,6 +7,9 @@
 * rise at the corners and crossings). A breakpoint restarts the step at a tenth of
 * the gap, so steps there stay near 0.4 ns or shorter. The source drives only its
 * own resistor.
+* Each bench sets guard_delay before the include: 0 when its clock rises on whole
+* microseconds, 500n when it rises on half microseconds, so that the window after
+* the rise covers the timer's trip.
 vstep tstep 0 pwl(0 0 1000n 0m 1001n 1m 1002n 0m 1003n 1m 1004n 0m 1005n 1m 1006n 0m 1007n 1m
 + 1008n 0m 1009n 1m 1010n 0m 1011n 1m 1012n 0m 1013n 1m 1014n 0m 1015n 1m 1016n 0m 1017n 1m
 + 1018n 0m 1019n 1m 1020n 0m 1021n 1m 1022n 0m 1023n 1m 1024n 0m 1025n 1m 1026n 0m 1027n 1m
@@ -31,5 +34,5 @@ vstep tstep 0 pwl(0 0 1000n 0m 1001n 1m 1002n 0m 1003n 1m 1004n 0m 1005n 1m 1006
 + 1526n 0m 1527n 1m 1528n 0m 1529n 1m 1530n 0m 1531n 1m 1532n 0m 1533n 1m 1534n 0m 1535n 1m
 + 1536n 0m 1537n 1m 1538n 0m 1539n 1m 1540n 0m 1541n 1m 1542n 0m 1543n 1m 1544n 0m 1545n 1m
 + 1546n 0m 1547n 1m 1548n 0m 1549n 1m 1550n 0m 1551n 1m 1552n 0m 1553n 1m 1554n 0m 1555n 1m
-+ 1556n 0m 1557n 1m 1558n 0m 1559n 1m 1560n 0m 2000n 0m) r=1000n
++ 1556n 0m 1557n 1m 1558n 0m 1559n 1m 1560n 0m 2000n 0m) r=1000n td={guard_delay}
 rstep tstep 0 1k

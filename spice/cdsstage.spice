@@ -16,25 +16,37 @@ xmtail stail pb VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16
 xcref ref VSS cap_cmim w=36.5u l=36.5u
 xrref VREF ref VSS rppd w=1u l=46u
 
-* PMOS pair, 5 uA a side, wells on the common source
+* first stage: PMOS pair, 5 uA a side, wells on the common source
 * Small gates, because their capacitance on the summing node divides the
 * feedback factor and raises the stage's noise gain.
-xm1 dm ref stail stail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 SOUT GATE stail stail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The mirror's diode sits on the GATE side, so that with the inverting second
+* stage GATE stays the inverting input.
+xm1 n1 ref stail stail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2 dm GATE stail stail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * NMOS mirror load
-* The open-loop gain is only about 27 (29 dB): with SOUT resting at 0.3 VDD the
-* mirror's output sits near 0.35 V, where its conductance hardly falls with L.
-* So the stage gains about 2.7 rather than Cs/Cfs, and its gain is measured in
-* every cal run's test cycle.
 xm3 dm dm VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 SOUT dm VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 n1 dm VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sampling and feedback capacitors, 50 fF and 10 fF
+* second stage: NMOS common source, about 21 uA from the bias mirror
+* The two stages gain 54 to 55 dB together with SOUT at 0.3 VDD.
+* L of 1 um keeps the gate small on n1, which sets the output pole.
+xm6 SOUT n1 VSS VSS sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm7 SOUT pb VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* Miller compensation, 183 fF with 23 kOhm
+* The comparator's hold capacitor and pair put about 0.5 pF on SOUT in reset,
+* where the loop closes at unity. The resistor puts its zero near 45 MHz, on
+* the output pole, so the reset loop keeps 70 degrees or more at 43 to 59 MHz.
+xrz n1 nz VSS rppd w=0.5u l=45u
+xcc nz SOUT cap_cmim w=11u l=11u
+
+* sampling and feedback capacitors, 50 fF and 12.6 fF
 * Small, because Cs loads OUT: the sense time constant sets how long the
 * reference and the signal must wait, and the two must fit in half a cycle.
+* A gain of 4 puts SOUT at 15 to 18 mV/fF, well inside its range at every corner.
 xcs sin OUT cap_cmim w=5.75u l=5.75u
-xcfs sin SOUT cap_cmim w=2.53u l=2.53u
+xcfs sin SOUT cap_cmim w=2.85u l=2.85u
 
 * reset switch and half-size dummy
 * The switch opens at the reference instant, after the comparator's hold, so
@@ -46,6 +58,7 @@ xmrstd sin PHSB sin VSS sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u 
 * estimated wire loads
 Cwsin sin VSS 2f
 Cwstail stail VSS 3f
+Cwn1 n1 VSS 3f
 .ends cdsstage_open
 
 .subckt cdsstage VDD VSS IBIAS VREF OUT PHS PHSB SOUT

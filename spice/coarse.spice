@@ -14,14 +14,27 @@ xrbot VEXL VSS VSS rppd w=1u l=18u
 CwVEXH VEXH VSS 20f
 CwVEXL VEXL VSS 20f
 
-* sensor drivers: EXP rests at VEXL and EXN at VEXH, both swap in PHX
+* sensor string, a copy of the excitation string
+* The sensor drivers take their own rails. On shared rails the 0.7 pC that
+* each half draws at PHX's rise moved VEXL by 0.15 V under the idle coarse
+* plates, which carried it onto IN and railed OUT for tens of nanoseconds.
+xrstop VDD VSH VSS rppd w=1u l=18u
+xrsmid1 VSH s1 VSS rppd w=1u l=18u
+xrsmid2 s1 s2 VSS rppd w=1u l=18u
+xrsmid3 s2 s3 VSS rppd w=1u l=18u
+xrsmid4 s3 VSL VSS rppd w=1u l=18u
+xrsbot VSL VSS VSS rppd w=1u l=18u
+CwVSH VSH VSS 20f
+CwVSL VSL VSS 20f
+
+* sensor drivers: EXP rests at VSL and EXN at VSH, both swap in PHX
 xphxn phxn PHX VDD VSS sg13g2_inv_1
 xphxb phxb PHX VDD VSS sg13g2_buf_1
 * 1 pF half behind 2 kOhm: 200 Ohm or less keeps the driver out of the settling
-xmpexp EXP phxn VEXH VEXH sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmnexp EXP phxn VEXL VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpexn EXN phxb VEXH VEXH sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmnexn EXN phxb VEXL VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpexp EXP phxn VSH VSH sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmnexp EXP phxn VSL VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpexn EXN phxb VSH VSH sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmnexn EXN phxb VSL VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * plate level = SIGN xor (PHX and bit); the driver inverts, so its input is the xnor
 xsel5 g5 PHX C5 VDD VSS sg13g2_nand2_1
