@@ -18,14 +18,16 @@ Functions
   OUT (4.17 mV from the test cycle of the model bench's cal at tt).
 - Coarse array: six binary-weighted groups of 50 fF units (1 to 32), steered by SIGN to either phase of the
   excitation. The excitation rails VEXH and VEXL sit at 5/6 and 1/6 of VDD, so the trim scales with
-  the supply.
+  the supply. The sensor drivers take the same levels from a second string of their own, so the charge
+  that the sensor draws at each PHX edge does not move the rails under the idle plates.
 - Fine trim: R-2R ladder of rppd (unit 50 kOhm, 2 um by 384 um, for 10-bit matching) whose output moves a
   240 fF MIM capacitor on IN by the code's share of the 0.4 VDD swing. It draws about 23 uA in sense and
   15 uA in reset at tt.
-- Gain stage: a switched-capacitor stage (Cs 50 fF, Cfs 10 fF, a PMOS-input five-transistor OTA) between
-  OUT and the comparator. Its reset opens about three sense time constants after the amplifier's, so the
-  charge that the amplifier's reset froze cancels in SOUT. It gains 3.1 to 3.3 (12.2 to 13.8 mV/fF at
-  SOUT, noise bench test cycles at the three corners), and SOUT is the readout after DONE.
+- Gain stage: a switched-capacitor stage (Cs 50 fF, Cfs 12.6 fF, a two-stage Miller OTA with a
+  PMOS-input first stage) between OUT and the comparator. Its reset opens about three sense time
+  constants after the amplifier's, so the charge that the amplifier's reset froze cancels in SOUT. It
+  gains 3.9 to 3.95 (14.6 to 17.7 mV/fF at SOUT, stage bench at the three corners, 2026-12-24), and
+  SOUT is the readout after DONE.
 - Comparator: a hold capacitor keeps SOUT's reset level, a resistively loaded preamp with a
   common-centroid PMOS pair drives a PMOS-input StrongARM, and a NOR latch keeps the decision until the
   next strobe. It is drawn (3,684 um2) and simulated from its extraction in every channel bench.
@@ -63,7 +65,7 @@ Pins
      - trim codes from the SAR logic
    * - SOUT
      - analog output
-     - readout after DONE, the gain stage's output (rests near 0.3 VDD, about 13 mV/fF, load 20 fF or
+     - readout after DONE, the gain stage's output (rests near 0.3 VDD, about 16 mV/fF, load 20 fF or
        less)
    * - SCK
      - output
@@ -562,32 +564,32 @@ extracted comparator, in aF rms; the reference time and eps from the same runs):
      - eps
      - Gain (mV/fF)
    * - tt
-     - 529
-     - 378
-     - 434
-     - −228
-     - 485
-     - 32
-     - 6.6 %
-     - 13.45
+     - 535
+     - 358
+     - 457
+     - −227
+     - 498
+     - 27
+     - 5.4 %
+     - 16.39
    * - ss_cold
-     - 503
-     - 357
-     - 417
-     - −222
-     - 477
-     - 21
-     - 4.3 %
-     - 12.22
+     - 515
+     - 339
+     - 445
+     - −220
+     - 489
+     - 14
+     - 2.9 %
+     - 14.61
    * - ff_hot
-     - 577
-     - 435
-     - 475
-     - −288
-     - 486
-     - 40
-     - 8.3 %
-     - 13.79
+     - 570
+     - 409
+     - 487
+     - −285
+     - 497
+     - 32
+     - 6.5 %
+     - 17.55
 
 By contributor at tt, each group adding its parts in power:
 
@@ -599,28 +601,31 @@ By contributor at tt, each group adding its parts in power:
      - Total
      - Share
    * - Input pair
-     - 325
-     - 38 %
+     - 327
+     - 37 %
    * - Folding sinks
-     - 286
+     - 288
      - 29 %
    * - PMOS mirror
-     - 229
-     - 19 %
-   * - Excitation string and coarse drivers
-     - 133
-     - 6 %
+     - 230
+     - 18 %
+   * - Excitation strings and coarse drivers
+     - 107
+     - 4 %
    * - Gain stage
-     - 119
-     - 5 %
+     - 155
+     - 8 %
    * - Others (tail and bias, cascodes, held VCM, sensor, ladder, comparator)
-     - 90
+     - 89
      - 3 %
 
 Before the stage the estimate was 572, 546 and 596 aF, 477 aF of it at tt the frozen charge. The stage
 takes that out, but the reference sample carries OUT's wideband noise unfiltered, so the estimate falls
-only to 503 to 577 aF. A smaller Cfs (10 fF instead of 12.5 fF) and a resistor ahead of Cs did not move it
-(design failures, "Decision noise with the gain stage"). Lower noise needs more capacitance at OUT with
+only to 515 to 570 aF. The two-stage OTA's own noise at the reference (138 aF above 10 MHz at tt) is
+larger than the five-transistor stage's was (93 aF), and the sensor string took the excitation's share
+from 133 to 107 aF. A smaller Cfs (10 fF instead of 12.5 fF) and a resistor ahead of Cs did not move the
+estimate (design failures, "Decision noise with the gain stage"), and a faster stage raised it (design
+failures, "Gain stage settling to the strobe"). Lower noise needs more capacitance at OUT with
 more transconductance, to keep the sense time constant inside the timing budget. The amplifier's own
 changes tried before the stage, which slowed the reset after a SIGN change, are in the design failures.
 
@@ -714,11 +719,13 @@ Known limitations
   outside ±1 fF in the model's sweep, against none without it. The transient check of the noise measured
   about 22 % less than the estimate for its sources, all of it in the sense phase, which is not explained
   yet.
-- OUT swings 250 to 370 mV at every PHX rise and settles with about 45 ns, so SOUT still moves by 0.2 to
-  0.7 fF (input-referred) in the last 50 ns before the strobe. The same cycle gives the decision and the
-  readout, so the trim absorbs it, but a signal's reading carries part of it.
-- The gain stage's OTA has an open-loop gain of only about 24, so the stage gains about 3.2 rather than 5
-  and the readout bends by 1.2 % at 10 fF at ff_hot.
+- OUT settles with about 46 ns, so SOUT still moves by 51 to 103 aF
+  (input-referred) in the last 50 ns before the strobe with a 10 fF step (stage bench, 2026-12-24). A
+  faster gain stage takes that to 26 to 43 aF but lets more of OUT's wideband noise into the decision.
+- At the ends of the mismatch range (±1.5 pF) OUT still rails for 50 to 80 ns after PHX rises in every
+  fine decision, because the active coarse plates switch faster than the large sensor half behind its
+  electrode resistance. The residual keeps its charge, since every fine decision carries the same
+  transient, and SOUT then moves 0.2 to 0.5 fF in the last 50 ns (third design review).
 - The reference timer follows the supply and the MIM capacitors, not the sense time constant; at the
   crossings of the supply and temperature ranges its wait falls to 2.5 time constants, and up to 7.6 % of
   a step on the held VCM then reaches the decision (second design review).

@@ -618,3 +618,79 @@ The reviewer found sound the residuals and cycles of its cal runs, the recovery 
 (17 aF or less, 24 aF at ss devices, 85 C and 1.08 V), CMP's timing and polarity, the comparator's hold on
 SOUT, the stage's opening kick (2.1 to 6.9 mV at SOUT, the same in every cycle within 0.2 mV), the stage's
 headroom and the stability of its reference.
+
+Review of the sensor string and the two-stage OTA
+-------------------------------------------------
+
+Two changes went to a third fresh reviewer with the specification and the changed plan alone. The sensor
+drivers take their rails (VSH and VSL) from a second R-4R-R string of their own, so that the charge each
+sensor half draws at PHX's rise no longer moves the rails under the idle coarse plates. The gain stage's
+OTA gets an NMOS common-source second stage with Miller compensation, for a gain of 4 with Cfs of 12.6 fF.
+The reviewer worked the cases by hand and ran cal, span, stage, stage_stab and readout runs in a copy of
+the design (signoff sim, schematic with the extracted comparator, 2026-12-24), the stage_stab runs also at
+three crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At the ends of the mismatch range OUT still rails in every fine decision: to 0.036 to 0.075 V at
+       -1.5 pF (tt, ff_hot, ss_cold) and up to 0.52 V with SOUT railed for about 100 ns at ss_cold and
+       +1.5 pF. The active plates switch faster than the large sensor half behind its 2 kOhm and the
+       string's 4 kOhm. SOUT still moves 0.2 to 0.5 fF (input-referred) in the last 50 ns of those
+       decisions, the same in each, so the trim absorbs it.
+     - Must be handled
+     - Not in this change. Matching the plates' edge to the sensor's (a series resistor per bit, or one
+       slewed PHX edge for both) is the next step; ``stage_settle`` and ``vcm_drift`` stay open.
+     - cal at -1.5 pF (tt, ff_hot, ss_cold) and +1.5 pF (ss_cold), lowest OUT per PHX read from a raw file.
+   * - ``vcm_drift`` at ff_hot -1.5 pF is 55 uV: the held VCM creeps 0.10 to 0.13 uV/ns in every hold,
+       railed or not, about 0.4 nA into 4 pF. At tt -1.5 pF, 24 uV, most of it the PHX kick of the row
+       above.
+     - Must be handled
+     - Not in this change; the leak's source is not found yet.
+     - Row ``vcm_drift`` (cal, every corner).
+   * - ``span_out_min`` at ss_cold is 0.227 V, but that is OUT's settled level in the span bench's
+       high test cycle (79 fF of span against 64 fF of mismatch plus the 10 fF test capacitor). The
+       dips at PHX's rise in that run are 44 to 60 mV and leave OUT at 0.264 V or above.
+     - Must be handled
+     - None in this change. The row stays open with its figure and this reading (``signoff/pending``).
+     - Row ``span_out_min`` (span bench).
+   * - The stage bench stopped with "timestep too small" at ss_cold, 178 ns after a clock rise, where the
+       timer trips. The time-step guard placed its window after whole microseconds, and the stage, span
+       and noise check benches raise their clock on half microseconds.
+     - Must be handled
+     - Each bench gives the guard its clock's phase (``guard_delay``).
+     - stage and span at ss_cold, every CI run.
+   * - ``stage_settle`` is 99 aF at ss_cold, 45 aF of it in a balanced cycle. OUT itself is still moving
+       (the reviewer read a sense time constant near 70 ns there; OUT's decay before the strobe in a raw
+       file of the stage deck gives 46 ns), and the OTA closes its amplifying loop at 6.6 MHz.
+     - Must be handled
+     - None that keeps the noise (design failures, "Gain stage settling to the strobe"). A faster
+       charge amplifier or a shorter reference wait would be needed.
+     - Row ``stage_settle`` (stage bench, every corner).
+   * - ``stage_recovery`` read 41 aF at ss_cold in the stopped run and 10 aF with the temperature moved by
+       0.01 C, so the 20 aF limit sits near the bench's numerical floor.
+     - Degrades margin
+     - The guard's window now covers the trip, which the stopped run lacked.
+     - Row ``stage_recovery``.
+   * - At ss_cold the readout is linear to exactly 10 fF: -10 fF reads 0.47 % off with SOUT at 0.177 V,
+       -20 fF 2.3 % with SOUT at 0.037 V.
+     - Minor
+     - None. A reference tap nearer 0.45 VDD would give more range.
+     - Row ``readout_linear``.
+   * - The two strings match to about 0.2 % (estimate from the kit's rppd mismatch), about 3 fF at 1.5 pF,
+       which the codes absorb.
+     - Minor
+     - Interleave the two strings' units in the layout.
+     - None run.
+
+The reviewer found sound the residuals (-0.210 to 0.016 fF) and 19 cycles of cal runs at ff_hot -1.5 pF,
+ss_cold ±1.5 pF and tt -1.5 pF, IN settling of 2.0 to 5.3 uV there, 248.5 uA at tt -1.5 pF, the fine span
+and step at ss_cold, the stage's gain and linear range at ss_cold, the readout at ss_cold, and the stage's
+phase margins at the three corners (72.1 to 82.3 degrees in reset, 94.4 to 99.1 amplifying) and three
+crossings (71.6 to 81.1 and 94.2 to 97.4). The strings' mismatch, the supply budget and the OTA's slew
+rates were worked by hand only.

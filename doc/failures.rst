@@ -270,6 +270,12 @@ their 2 kOhm, so the row's purpose is not met at the ends of the mismatch range 
 keeps its charge there (-0.23 fF). Matching the edge rates of the sensor and plate drivers is the next
 step, and it needs its own full run.
 
+The second attempt, the sensor string alone at the 0.3 VDD reset level, was later taken in for the gain
+stage's settling ("Gain stage settling to the strobe") and reviewed with the two-stage OTA ("Review of the
+sensor string and the two-stage OTA"). With it the lowest OUT is 0.227 V at ss_cold (span, signoff sim,
+schematic with the extracted comparator, 2026-12-24), and that is the settled level of the span bench's
+high test cycle rather than a dip at PHX's rise.
+
 Span runs stopping after ladder changes
 ---------------------------------------
 While the ladder was being changed, span runs at ss_cold stopped on the same NaN runaway: at 2.0 and
@@ -431,6 +437,10 @@ device sits near 0.35 V, where its conductance stays near 1.5 uS at 5 uA. A casc
 no room below its rest level. The stage is kept with this gain, Cfs went to 10 fF for about 3.2, and the
 cal and readout benches take the gain from their own test cycles.
 
+Fix, taken later: a second stage. An NMOS common-source stage (21 uA) after the five-transistor stage,
+with a 183 fF Miller capacitor and a 23 kOhm rppd nulling resistor, gives 54 to 55 dB, so Cfs of 12.6 fF
+gives a gain of 4 and SOUT stays linear over 15 to 20 fF each way (stage bench, three corners).
+
 Decision noise with the gain stage
 ----------------------------------
 The stage's reference takes out the charge that the reset freezes on IN and the held VCM's sample (485 aF
@@ -450,3 +460,38 @@ given):
 The 450 aF aimed at would need less of OUT's wideband noise, that is more capacitance at OUT with more
 transconductance to keep the sense time constant, which the timing budget holds near 45 ns. The design
 keeps Cfs at 10 fF and no resistor, and the row stays open with its figures.
+
+Gain stage settling to the strobe
+---------------------------------
+The stage bench's settling row (SOUT's movement in the last 50 ns before the strobe with a 10 fF step,
+input-referred) read 232 to 663 aF against the project's 20 aF, 155 to 626 aF of it in a balanced cycle.
+Three attempts (stage bench, signoff sim, schematic with the extracted comparator, 2026-12-24):
+
+- The sensor drivers on an excitation string of their own. OUT's swing at PHX's rise fell from about
+  315 mV to 35 mV at tt, and the balanced cycle's movement from 289 to 14 aF at tt (25 and 35 aF at
+  ss_cold and ff_hot, five-transistor OTA). Kept.
+- The two-stage OTA closes its amplifying loop at only 6.5 MHz (feedback factor about 0.14), a time
+  constant of about 24 ns against OUT's 50 ns, so SOUT's tail comes out about twice OUT's (53 to 55 aF
+  at tt and ff_hot). Switching 133 of its 183 fF of Miller capacitance out after the reference raised
+  the crossing to 22 MHz (phase margin 78 to 86 degrees) and brought the row to 26, 43 and 41 aF at tt,
+  ss_cold and ff_hot, but the faster stage passes more of OUT's wideband noise to the strobe: the
+  decision noise rose from 536 to 564 aF at tt (noise bench). Not kept.
+- Half of that, 90 fF fixed and 310 fF switched in with the reset (13 MHz amplifying, 26 MHz in reset):
+  30 aF and 553 aF of decision noise at tt. Not kept. More capacitance in reset alone (183 fF fixed and
+  217 fF switched) left the noise at 534 aF and the row at 55 aF, so the noise comes with the
+  amplifying bandwidth.
+
+What is left is OUT's own settling: the sense time constant is about 46 ns at tt and ss_cold (OUT's decay
+before the strobe, read from a raw file of the stage deck), the window from PHX to the strobe is the 6.9 to
+8.4 time constants that the reference wait leaves, and at ff_hot OUT also creeps. The design keeps the slower
+stage, because the decision noise sets the residual's spread, and the row stays open with its figures.
+
+Time-step guard missed the timer's trip
+---------------------------------------
+The stage bench stopped with "timestep too small" at ss_cold 178 ns after a clock rise, where the
+reference timer trips. The guard's window of 110 to 230 ns after the rise was placed after whole
+microseconds, but the stage, span and noise check benches raise their clock on half microseconds, so
+their trips ran with plain 5 ns steps. The same gap fits the planted Coff fault's span run that stopped at
+ss_cold in a clean-clone sign-off run. Fix: every bench that includes the guard sets its clock's phase
+(``guard_delay``), and the guard's source is delayed by it.
+

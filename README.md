@@ -14,18 +14,18 @@ readout.
              VDD  IBIAS                         CLK  RST_N
               |     |                            |     |
         +-----+-----+------------------------+   |   +-+---------------+
- EXP <--| coarse: excitation rails, sensor   |   |   | wicaptrim_sar   |
- EXN <--| drivers, sign-steered 6-bit array  |<--+---| (SystemVerilog) |
+ EXP <--| coarse: excitation and sensor      |   |   | wicaptrim_sar   |
+ EXN <--| strings, sign-steered 6-bit array  |<--+---| (SystemVerilog) |
         +-----------------+------------------+   |   | sign, coarse,   |
                           | top plates           |   | fine SAR        |
  IN ---+------------------+---------------+      |   +--+----------+---+
        |  fine: R-2R ladder, Coff 240 fF  |      |      | codes    ^ CMP
        |  charge-transfer bit drivers     |<-----+------+          |
        |                                         |                 |
-       +--[chargeamp: folded cascode, Cf 160 fF]--OUT--[cdsstage: Cs 50 fF, Cfs 10 fF]--SOUT--+
-                                                 |                                            |
-                 phases (kit cells, reference timer):       [comparator: hold, preamp, StrongARM]
-                 PHR, PHS, PHX, STB, SCK <-- CLK             SOUT is also the readout after DONE
+       +--[chargeamp: folded cascode, Cf 160 fF]--OUT--[cdsstage: Cs 50 fF, Cfs 12.6 fF]--SOUT--+
+                                                 |                                              |
+                 phases (kit cells, reference timer):         [comparator: hold, preamp, StrongARM]
+                 PHR, PHS, PHX, STB, SCK <-- CLK               SOUT is also the readout after DONE
 ```
 
 ## Results
