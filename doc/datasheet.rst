@@ -213,14 +213,14 @@ After DONE the codes stay put and SOUT is the channel's output for the hub's con
 reading is SOUT 1 ns before the strobe less SOUT when the comparator's hold opens, the same difference
 that the comparator judges during the search, so the trim leaves it at the comparator's trip point for
 zero signal. The stage inverts: a capacitance added to the positive sensor half raises SOUT. SOUT rests
-near 0.3 VDD and swings from about 0.1 V to 0.7 V. The converter's input should load the pin with no more
-than about 20 fF, which the benches assume.
+near 0.3 VDD and swings from near ground to about 0.9 V. The converter's input should load the pin with no
+more than about 20 fF, which the benches assume.
 
 The readout bench calibrates the channel at +0.6 pF with the SAR logic and then switches signal capacitors
 of +2, +10, +20, +30, -2, -10, -20 and -30 fF onto the sensor halves, one a cycle. The gain is the
 least-squares slope of the points of 10 fF or less, and the linear range is the largest signal that, with
-every smaller one of both signs, reads within 1 % (or 0.05 fF) of that line (readout bench, signoff sim,
-schematic with the extracted comparator, 2026-12-23):
+every smaller one of both signs, reads within 1 % (or 0.05 fF) of that line (readout bench in the
+clean-clone sign-off run, schematic with the extracted comparator, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -231,29 +231,30 @@ schematic with the extracted comparator, 2026-12-23):
      - tt
      - ss_cold
    * - gain at SOUT
-     - 13.9 mV/fF
-     - 13.5 mV/fF
-     - 12.3 mV/fF
+     - 17.4 mV/fF
+     - 16.5 mV/fF
+     - 14.7 mV/fF
    * - error at +10 / -10 fF
-     - -0.12 / -0.11 fF
-     - -0.04 / -0.04 fF
-     - +0.03 / +0.02 fF
+     - -0.03 / -0.03 fF
+     - -0.06 / -0.06 fF
+     - -0.05 / -0.05 fF
    * - error at +20 / -20 fF
-     - -2.05 / +2.88 fF
-     - -0.56 / +2.86 fF
-     - -0.03 / +2.20 fF
+     - -0.23 / +1.16 fF
+     - -0.24 / +0.97 fF
+     - -0.14 / +0.46 fF
    * - linear range
-     - 2 fF
+     - 10 fF
      - 10 fF
      - 10 fF
    * - SOUT at the strobe, lowest and highest
-     - 0.11 to 0.70 V
-     - 0.09 to 0.72 V
-     - 0.07 to 0.69 V
+     - 0.03 to 0.90 V
+     - 0.02 to 0.85 V
+     - 0.01 to 0.76 V
 
-The stage's OTA has an open-loop gain of only about 24, so the gain bends as SOUT leaves its rest level.
-That costs 1.2 % at 10 fF at ff_hot, and at 20 fF SOUT nears its lower rail. The readout noise is the
-decision noise of the section below, since a reading is one decision's difference.
+The two-stage OTA keeps the gain within 0.7 % up to 10 fF either way. Beyond that SOUT runs out of room
+below its rest level: at -20 fF it is within 30 mV of ground and the reading falls short by 0.5 to
+1.2 fF, while +20 fF still reads within 1.2 %. The readout noise is the decision noise of the section
+below, since a reading is one decision's difference.
 
 Logic interface timing
 ----------------------
@@ -425,8 +426,9 @@ Measured figures
 The figures in this table come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 of
 the channel before the gain stage (commit "Charge amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA
 branch left the reset after a SIGN change unsettled at tt and ff_hot"). The clean-clone run of the channel
-with the gain stage, whose figures are in the README's results table and in the Readout, Decision noise
-and Residual spread sections, gave residuals of -0.217 to +0.178 fF in 19 cycles and 185 to 186 uA at tt. Every channel bench
+with the gain stage, the sensor string and the two-stage OTA (2026-12-24), whose figures are in the
+README's results table and in the Readout, Decision noise and Residual spread sections, gave residuals of
+-0.210 to +0.022 fF in 19 cycles and 246 to 249 uA at tt. Every channel bench
 simulates the comparator extracted from its layout and the other blocks from their schematics; the
 comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
 with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
@@ -631,10 +633,11 @@ changes tried before the stage, which slowed the reset after a SIGN change, are 
 
 A transient check on transistors (``make noise-check``, doc/records/noise_check.md) injects seeded noise
 currents across the pair, the sinks and the mirror, sized from ``.noise``, and measures SOUT's step over 64
-decisions at tt. It measured 325 aF rms against 415 aF that the estimate gives for the same six sources,
-below the 95 % band of 343 to 488 aF, so the check is a miss and the estimate errs high for these
-sources. Runs with the sources on only in sense and only in reset put the whole shortfall in the sense
-phase (design failures, "Noise check below its estimate"). The residual sweep draws the larger of the
+decisions at tt. It measured 323 aF rms against 414 aF that the estimate gives for the same six sources
+(2026-12-24), below the 95 % band of 342 to 487 aF, so the check is a miss and the estimate errs high for
+these sources. With the five-transistor stage it read 325 against 415 aF, and runs with the sources on
+only in sense and only in reset put the whole shortfall in the sense phase (design failures, "Noise check
+below its estimate"). The residual sweep draws the larger of the
 two, the estimate.
 
 Residual spread
@@ -644,7 +647,7 @@ The transient runs are noiseless, so the residual figures above show where the s
 one calibration scatters from the next. ``make sweep`` runs the model through 2000 mismatches from -1.5 to
 +1.5 pF at each corner, twice with two seed pairs. Each value draws its comparator trip point from the mean
 and sigma of 30 cmp_offset samples of the extracted comparator at that corner, referred through the gain
-stage, and every decision draws the decision noise (doc/records/sweep.md, 2026-12-23, model with
+stage, and every decision draws the decision noise (doc/records/sweep.md, 2026-12-24, model with
 parameters from the schematic with the extracted comparator). The figure that counts is the 99 % point,
 |mean| + 2.58 sigma, of both seed pairs pooled:
 
@@ -661,53 +664,54 @@ parameters from the schematic with the extracted comparator). The figure that co
      - Beyond ±1 fF
    * - tt
      - 0.01, 1.56 mV
-     - 529 aF
+     - 535 aF
      - −0.07 fF
      - 0.41 fF
      - 1.13 fF
-     - 86 of 4000
+     - 90 of 4000
    * - tt, no noise
      - 0.01, 1.56 mV
      - none
      - −0.07 fF
-     - 0.12 fF
-     - 0.39 fF
+     - 0.10 fF
+     - 0.34 fF
      - 0 of 4000
    * - ss_cold
      - −0.13, 1.36 mV
-     - 503 aF
-     - −0.09 fF
-     - 0.39 fF
-     - 1.09 fF
-     - 58 of 4000
+     - 515 aF
+     - −0.08 fF
+     - 0.40 fF
+     - 1.10 fF
+     - 77 of 4000
    * - ss_cold, no noise
      - −0.13, 1.36 mV
      - none
      - −0.09 fF
-     - 0.12 fF
-     - 0.40 fF
+     - 0.10 fF
+     - 0.35 fF
      - 0 of 4000
    * - ff_hot
      - 0.54, 2.15 mV
-     - 577 aF
-     - −0.02 fF
-     - 0.45 fF
-     - 1.18 fF
-     - 121 of 4000
+     - 570 aF
+     - −0.03 fF
+     - 0.44 fF
+     - 1.16 fF
+     - 110 of 4000
    * - ff_hot, no noise
      - 0.54, 2.15 mV
      - none
-     - −0.03 fF
-     - 0.16 fF
-     - 0.44 fF
+     - −0.04 fF
+     - 0.13 fF
+     - 0.37 fF
      - 0 of 4000
 
 Every search took 19 cycles, no value in range raised SAT, and the values outside the trim's range (-5,
 -4, +4 and +5 pF) raised it at every corner. Before the gain stage the same sweep gave 99 % points of
-1.48, 1.37 and 1.90 fF, and 0.82, 0.72 and 1.37 fF without the noise. The stage divides the comparator's
-offset by its gain of about 3.2, so without noise the residual now stays within ±0.6 fF, and the decision
-noise is what keeps the 99 % point above 1 fF at every corner. It is drawn from the estimate, which lies
-above the transient check's scatter (Decision noise), so these figures lean to the pessimistic side.
+1.48, 1.37 and 1.90 fF, and 0.82, 0.72 and 1.37 fF without the noise, and with the five-transistor stage
+1.13, 1.09 and 1.18 fF, and 0.39 to 0.44 fF. The stage divides the comparator's offset by its gain of
+about 3.9, so without noise the residual stays within ±0.51 fF, and the decision noise is what keeps the
+99 % point above 1 fF at every corner. It is drawn from the estimate, which lies above the transient
+check's scatter (Decision noise), so these figures lean to the pessimistic side.
 
 Known limitations
 -----------------
@@ -715,7 +719,7 @@ Known limitations
 - ngspice can stop a run with "timestep too small" when a Newton iterate runs away across a switching
   cascade. The cal, retrim and span benches keep their time steps short after each clock edge, and every
   run of the last sign-off run completed, but a change to the circuit or the bench can bring a stop back.
-- The decision noise, about 0.50 to 0.58 fF rms per decision (estimate), puts 1.5 to 3 % of calibrations
+- The decision noise, about 0.52 to 0.57 fF rms per decision (estimate), puts 1.9 to 2.8 % of calibrations
   outside ±1 fF in the model's sweep, against none without it. The transient check of the noise measured
   about 22 % less than the estimate for its sources, all of it in the sense phase, which is not explained
   yet.
@@ -732,7 +736,10 @@ Known limitations
 - The model leaves out the channel's own offset before trim; its residual agrees with the transistors'
   within 0.3 fF at every corner all the same.
 - The logic flow times both corners with the parasitics that the flow extracted at its typical rules.
-- A calibration run takes 5.5 to 5.7 minutes of CPU alone, over its 5 minute budget, and CI takes more
-  than the 30 minutes that it aims at.
+- A calibration run takes 5.5 to 5.7 minutes of CPU alone (before the gain stage), over its 5 minute
+  budget, and CI takes 86 minutes against the 30 that it aims at.
+- The held VCM creeps through the sense phase at ff_hot, by up to 55 uV, from the gate current of its
+  dummy switch and of the amplifier's input pair (0.63 nA in all at 1.32 V and 85 C). The same creep comes
+  in every cycle, so the trim absorbs it.
 - Only the comparator is drawn; the other blocks are simulated from their schematics with estimated
   wire loads.

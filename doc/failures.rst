@@ -62,6 +62,13 @@ per us until the strobe. Two more attempts at ff_hot and +0.6 pF (cal with the e
 - The VCM switch and its dummy at L 1 um instead of 0.5 um, for less leakage: 107 uV, worse, since the
   larger switch couples more. Not kept.
 
+The creep is gate current. An operating point of the devices on the held node at ff_hot (1.32 V, 85 C,
+ngspice, 2026-12-24) puts 0.33 nA into VCM from the dummy switch, whose gate sits at VDD through the
+sense phase, and 0.30 nA from the input pair's gate, about 160 uV per us on 4 pF; the same devices give
+75 pA at tt and 9 pA at ss_cold. A third design review read 0.10 to 0.13 uV per ns in every hold at
+ff_hot. A smaller or complementary dummy would halve it at most, because the pair's share stays, so the
+fix needs a current that matches the pair's gate current. Not made yet.
+
 No sense-mode operating point for stab
 --------------------------------------
 In sense, IN, the held VCM and the comparator's hold node have no DC path. gmin and source stepping failed,

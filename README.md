@@ -31,41 +31,40 @@ readout.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 of the commit that added the correlated-double-sampling gain stage. The comparator ended SIGNOFF
-PASS; the channel ended SIGNOFF FAIL (exit 2), because two items were not on the pending list then: the
-stage's recovery row at ss_cold and the Coff fault, whose span run at ss_cold stopped in ngspice. Both are
-now listed in `signoff/pending`. The comparator is drawn: its own rows come from its extracted layout, and
-every channel bench simulates that extraction with the other blocks on their schematics. All 20 cal runs
-completed.
+2026-12-24 of the commit with the sensor string and the two-stage OTA in the gain stage (the records and
+docs commit after it). It ended exit 0: the comparator SIGNOFF PASS, the channel SIGNOFF OPEN with every
+missed row on the pending list, and all four planted faults of the channel caught. The comparator is drawn:
+its own rows come from its extracted layout, and every channel bench simulates that extraction with the
+other blocks on their schematics. All 20 cal runs completed.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
-| Residual offset after trim | within ±1 fF | -0.217 to +0.178 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
-| Residual with mismatch in every block | within ±1 fF (own row) | +0.023 to +0.065 fF (tt), +0.055 to +0.224 fF (ss_cold, ff_hot) | cal, +0.6 pF, 3 and 2+2 samples | met |
+| Residual offset after trim | within ±1 fF | -0.210 to +0.022 fF | cal, tt at five mismatches, ss_cold and ff_hot at -1.5, +0.6, +1.5 pF | met |
+| Residual with mismatch in every block | within ±1 fF (own row) | -0.159 to +0.136 fF (tt), -0.170 to +0.010 fF (ss_cold, ff_hot) | cal, +0.6 pF, 3 and 2+2 samples | met |
 | Clock cycles to DONE | 20 or fewer | 19 | cal | met |
-| Supply current during calibration | 300 uA or less | 185.3 to 186.2 uA | cal, tt at five mismatches | met |
-| Offset before trim (reported) | none | -0.59 to +0.41 fF | cal, three corners at 0 pF | printed |
+| Supply current during calibration | 300 uA or less | 246.4 to 248.5 uA | cal, tt at five mismatches | met |
+| Offset before trim (reported) | none | -0.66 to -0.02 fF | cal, three corners at 0 pF | printed |
 | Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
-| Mean fine step | 0.3 fF or less | 0.127 to 0.155 fF | span | met |
+| Mean fine step | 0.3 fF or less | 0.127 to 0.154 fF | span | met |
 | Comparator offset sigma, extracted layout | 2 mV or less | signoff/comparator.toml, 30 samples at tt and ss_cold | cmp_offset | met (SIGNOFF PASS) |
-| Charge amplifier phase margin | 60 degrees or more | 104.4 to 114.6 degrees | stab, sense and reset, three corners | met |
-| Gain stage phase margin, reset and amplifying | 60 degrees or more (own rows) | 86.6 to 88.9 and 126.9 to 129.4 degrees | stage_stab, three corners | met |
-| Gain at SOUT | 12 to 22 mV/fF (own rows) | 12.25 to 14.13 (stage), 12.30 to 13.90 (readout) | stage, readout | met |
-| Share of a step at the reset's opening in the decision | 10 % or less (own rows) | IN 2.5 to 6.1 %, held VCM 4.3 to 8.3 % | noise, three corners | met |
-| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch) | 502 to 577 aF rms | noise | printed, stretch missed |
-| SOUT movement in the last 50 ns before the strobe | 20 aF or less (own row) | 231 to 707 aF | stage | missed, open |
-| Stage linear range, positive and negative steps | 10 fF or more (own rows) | 5 to 20 fF and 10 fF | stage | positive missed at ff_hot, open |
-| Recovery after a railed trial | 20 aF or less (own row) | 4.6 to 85 aF | stage | missed at ss_cold, open |
-| Readout linear range after calibration | 10 fF or more (own row) | 2 fF (ff_hot), 10 fF (tt, ss_cold) | readout, +0.6 pF | missed at ff_hot, open |
-| IN settling before the hold opens | 12 uV or less | 0.74 to 3.65 uV | cal | met |
-| Held VCM change across PHX | 10 uV or less | 4.6 to 55.2 uV | cal | missed, open |
-| Lowest OUT in PHX, span bench | 0.25 V or more | 0.022 V | span, ss_cold | missed, open |
+| Charge amplifier phase margin | 60 degrees or more | 97.7 to 105.6 degrees | stab, sense and reset, three corners | met |
+| Gain stage phase margin, reset and amplifying | 60 degrees or more (own rows) | 70.9 to 81.3 and 94.1 to 98.9 degrees | stage_stab, three corners | met |
+| Gain at SOUT | 12 to 22 mV/fF (own rows) | 14.62 to 17.70 (stage), 14.69 to 17.37 (readout) | stage, readout | met |
+| Share of a step at the reset's opening in the decision | 10 % or less (own rows) | IN 2.9 to 5.6 %, held VCM 2.1 to 6.5 % | noise, three corners | met |
+| Input-referred noise of one decision (estimate from .noise) | none (330 aF stretch) | 515 to 570 aF rms | noise | printed, stretch missed |
+| SOUT movement in the last 50 ns before the strobe | 20 aF or less (own row) | 51 to 103 aF | stage | missed, open |
+| Stage linear range, positive and negative steps | 10 fF or more (own rows) | 20 fF and 15 fF | stage | met |
+| Recovery after a railed trial | 20 aF or less (own row) | 1.1 to 15.0 aF | stage | met |
+| Readout linear range after calibration | 10 fF or more (own row) | 10 fF | readout, +0.6 pF | met |
+| IN settling before the hold opens | 12 uV or less | 2.0 to 5.3 uV | cal | met |
+| Held VCM change across PHX | 10 uV or less | 4.1 to 55.2 uV | cal, three corners at -1.5, +0.6, +1.5 pF | missed, open |
+| Lowest OUT in PHX, span bench | 0.25 V or more | 0.227 V (ss_cold), 0.279 and 0.341 V | span | missed at ss_cold, open |
 | CMP held between strobes | 0 errors | 0 | cmp_timing | met |
 | Fine ladder DNL, nominal and 30 samples | 1 LSB or less | 0.005 to 0.030 and 0.62 LSB | weights | met |
-| Model against transistors | 0.3 fF or less | 0.102 to 0.271 fF | model, three corners | met |
+| Model against transistors | 0.3 fF or less | 0.073 to 0.120 fF | model, three corners | met |
 | Model's fine-trim span | 60 fF or more (own row) | 64.8 to 79.1 fF | model_span | met |
 | SAR bench, reset test, OpenROAD flow | as before | 0 failures in 959 checks, 0 unknowns, 0 violations, slack 12.87 / 0.116 ns | sar, reset, flow | met |
-| Planted faults | each caught | 3 of 4 judged items caught; the Coff fault's span run stopped at ss_cold | faults | open |
+| Planted faults | each caught | 4 of 4 | faults | met |
 
 Five faults are planted by the sign-off run, each a patch in `tests/faults/` applied to a copy of the
 project: Coff written as 120 fF, which must fail the fine span on transistors (span bench) and, as a second
@@ -83,36 +82,40 @@ and no noise, and prints the magnitude of the difference of the two residuals.
 The decision noise is not seen by the transient runs, whose devices are silent. The noise bench estimates
 it source by source from `.noise` runs: SOUT at the strobe, the charge that the gain stage freezes at its
 reference, and the charge that the amplifier's reset freezes on IN, weighted by the share of it that the
-reference leaves (datasheet, "Decision noise"). It is 503 to 577 aF rms (`make noise-budget`, schematic
-with the extracted comparator), against 546 to 596 aF before the gain stage: the stage takes out the
-frozen charge but samples OUT's wideband sense noise twice. It remains the largest known risk of the
-design. `make noise-check` measures the same decision on transistors with seeded noise currents (325 aF
-against 415 aF estimated for its sources, a miss below its band), and `make sweep` draws the larger of the
-two in every decision of the model.
+reference leaves (datasheet, "Decision noise"). It is 515 to 570 aF rms (`make noise-budget`, schematic
+with the extracted comparator, 2026-12-24), against 546 to 596 aF before the gain stage: the stage takes
+out the frozen charge but samples OUT's wideband sense noise twice. It remains the largest known risk of
+the design. `make noise-check` measures the same decision on transistors with seeded noise currents (323
+aF against 414 aF estimated for its sources, a miss below its band), and `make sweep` draws the larger of
+the two in every decision of the model.
 
 The cal runs used to stop at random in ngspice ("timestep too small, cause unrecorded"). The cause is a
 Newton runaway across a switching cascade, which PSP103 turns into NaN and from which ngspice does not
-recover (Design failures, "Cal runs stopped on a NaN Newton iterate"). The cal, retrim and span benches
-keep their time steps short after every clock edge to avoid it, and the span bench through the supply
-ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
+recover (Design failures, "Cal runs stopped on a NaN Newton iterate"). The channel benches keep their
+time steps short after every clock edge and around the reference timer's trip, each at its own clock
+phase, to avoid it, and the span and stage benches through the supply ramp as well. That makes a stop rarer, not impossible, so a change to the circuit or to a bench must be
 followed by a full sign-off run and the recorded sweeps.
 
-Wall time of one run of each bench in the clean-clone sign-off run named above (eight runs sharing the
-eight cores, read from the run folders' file times):
+Wall time of one run of each bench in the clean-clone sign-off run named above (eight runs of the channel
+and two of the comparator sharing the eight cores, read from the run folders' file times):
 
 | Bench | Runs in CI | Time of one run | Sum |
 |---|---|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 20 | 459 to 645 s | 185 min |
-| readout (31.8 us, the cal run with eight signal cycles) | 3 | 701 to 857 s | 39 min |
-| stage (two runs, 23 cycles of the channel at fixed codes) | 3 | 466 to 474 s | 24 min |
-| noise (four .noise runs, two sense points, five clocked cycles, the budget script) | 3 | 469 to 515 s | 25 min |
-| span | 3, and 3 in the Coff fault | 320 to 361 s | 17 min, and 17 min |
-| stab, stage_stab | 3 each | 89 to 123 s, 76 to 109 s | 11 min |
-| model (one cal and the block benches beside it) | 3 | not read | |
+| cal (23.8 us of the whole channel with the SAR) | 20 | 787 to 1027 s | 300 min |
+| readout (31.8 us, the cal run with eight signal cycles) | 3 | 1176 to 1305 s | 63 min |
+| model (one cal and the block benches beside it) | 3 | 1059 to 1150 s | 55 min |
+| noise (four .noise runs, two sense points, five clocked cycles, the budget script) | 3 | 726 to 843 s | 39 min |
+| stage (two runs, 23 cycles of the channel at fixed codes) | 3 | 687 to 704 s | 35 min |
+| span | 3, and 3 in the Coff fault | 475 to 487 s | 24 min, and about 18 min |
+| stab, stage_stab, cmp_timing | 3 each | 180 to 197 s, 124 to 186 s, 144 to 201 s | 24 min |
 | cmp_offset, in signoff/comparator.toml only | 60 | as before | |
 
-The whole of `.ci/run` took 55 min 7 s on 8 cores with nothing else of weight on the machine, over the 30
-minutes that CI aims at (listed in `signoff/pending`).
+The whole of `.ci/run` took 85 min 47 s on 8 cores (574 min of user CPU time), over the 30 minutes that
+CI aims at and over the 55 min of the run before the sensor string and the two-stage OTA (listed in
+`signoff/pending`). Every bench took 1.4 to 1.6 times as long as in that run, while a cal run's waveform
+has about the same number of time points (48,383 at ff_hot and -1.5 pF, against 48,332 in a run of the
+same case with the five-transistor stage), so the added time is per time point and not from more steps;
+its cause is not known.
 
 ## Using it
 
@@ -149,14 +152,16 @@ corner's parameters and any corner that failed. On
 residuals of -0.197 to -0.074 fF in 19 cycles; `make cases` reran the search from START in 20 edges to a
 residual of -0.139 fF and trimmed the 1 fF mismatch to -0.040 fF; and `make cal` on a clean clone with
 an empty HOME exited 0 with a residual of -0.115 fF in 19 cycles (15 minutes, with other runs sharing the
-machine). `make dnl` (model, schematic of the fine block, rerun on 2026-12-23 with the gain stage in place and unchanged) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
-0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from the schematic with the extracted comparator, 2026-12-23, with the
-gain stage) drew 2000 mismatches a corner with two seed pairs, each with a trip point from its corner's
-30 offset samples and the noise estimate in every decision (529, 503 and 577 aF, the larger against
-`make noise-check`). Every search took 19 cycles and all values outside the range raised SAT.
-|mean| + 2.58 sigma, the 99 % point, is 1.13, 1.09 and 1.18 fF at tt, ss_cold and ff_hot (1.48, 1.37 and
-1.90 fF before the stage), and 0.39, 0.40 and 0.44 fF without the noise; 2.2, 1.5 and 3.0 % of the values
-end beyond ±1 fF (datasheet, "Residual spread").
+machine). `make dnl` (model, schematic of the fine block, run on 2026-12-23 with the gain stage in place, not rerun after the sensor string and the two-stage OTA, which leave the fine block unchanged) gave an LSB of 0.127 to 0.155 fF, a worst DNL of
+0.030 LSB and a worst INL of 0.025 LSB, with 64.8 to 79.1 fF each way. `make sweep` (model, parameters from the schematic with the extracted comparator, 2026-12-24, with the
+sensor string and the two-stage OTA) drew 2000 mismatches a corner with two seed pairs, each with a trip
+point from its corner's 30 offset samples and the noise estimate in every decision (535, 515 and 570 aF,
+the larger against `make noise-check`). Every search took 19 cycles and all values outside the range
+raised SAT. |mean| + 2.58 sigma, the 99 % point, is 1.13, 1.10 and 1.16 fF at tt, ss_cold and ff_hot
+(1.48, 1.37 and 1.90 fF before the stage), and 0.34, 0.35 and 0.37 fF without the noise; 2.3, 1.9 and
+2.8 % of the values end beyond ±1 fF (datasheet, "Residual spread"). That record was made by the
+target's two steps run one after the other by hand, the parameter runs during `make noise-check` and the
+record step after it, so that the record reads the new noise check.
 
 ## Layout of the project
 
