@@ -736,8 +736,9 @@ Known limitations
 - The model leaves out the channel's own offset before trim; its residual agrees with the transistors'
   within 0.3 fF at every corner all the same.
 - The logic flow times both corners with the parasitics that the flow extracted at its typical rules.
-- A calibration run takes 5.5 to 5.7 minutes of CPU alone (before the gain stage), over its 5 minute
-  budget, and CI takes 86 minutes against the 30 that it aims at.
+- A calibration run takes 5.5 to 5.7 minutes alone (first measured before the gain stage; 11.6 minutes
+  on a slower day with the present design), over its 5 minute budget, and CI takes 86 minutes against the
+  30 that it aims at.
 - The held VCM creeps through the sense phase at ff_hot, by up to 55 uV, from the gate current of its
   dummy switch and of the amplifier's input pair (0.63 nA in all at 1.32 V and 85 C). The same creep comes
   in every cycle, so the trim absorbs it.

@@ -1,4 +1,4 @@
-* coarse: excitation string, sensor drivers and sign-steered 6-bit MIM array
+* coarse: excitation and sensor strings, sensor drivers and sign-steered 6-bit MIM array
 
 .subckt coarse VDD VSS PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN
 

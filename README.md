@@ -112,10 +112,13 @@ and two of the comparator sharing the eight cores, read from the run folders' fi
 
 The whole of `.ci/run` took 85 min 47 s on 8 cores (574 min of user CPU time), over the 30 minutes that
 CI aims at and over the 55 min of the run before the sensor string and the two-stage OTA (listed in
-`signoff/pending`). Every bench took 1.4 to 1.6 times as long as in that run, while a cal run's waveform
-has about the same number of time points (48,383 at ff_hot and -1.5 pF, against 48,332 in a run of the
-same case with the five-transistor stage), so the added time is per time point and not from more steps;
-its cause is not known.
+`signoff/pending`). Every bench took 1.4 to 1.6 times as long as in that run, and the cause is mostly
+the machine: on an idle machine afterwards, a cal run at tt and +0.6 pF took 694 s of wall time with this
+commit and 659 s with the commit before the sensor string and the two-stage OTA (signoff sim, one run at a
+time, 2026-12-24), while that commit's cal runs had taken 459 to 645 s with eight runs sharing the cores in
+its clean-clone run the day before. A cal run's waveform
+has about the same number of time points as before (48,383 at ff_hot and -1.5 pF, against 48,332 for the
+same case with the five-transistor stage).
 
 ## Using it
 
