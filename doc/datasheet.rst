@@ -253,7 +253,7 @@ clean-clone sign-off run, schematic with the extracted comparator, 2026-12-24):
 
 The two-stage OTA keeps the gain within 0.7 % up to 10 fF either way. Beyond that SOUT runs out of room
 below its rest level: at -20 fF it is within 30 mV of ground and the reading falls short by 0.5 to
-1.2 fF, while +20 fF still reads within 1.2 %. The readout noise is the decision noise of the section
+1.2 fF, while +20 fF still reads within 1.3 %. The readout noise is the decision noise of the section
 below, since a reading is one decision's difference.
 
 Logic interface timing
