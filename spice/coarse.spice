@@ -1,31 +1,29 @@
 * coarse: excitation and sensor strings, sensor drivers and sign-steered 6-bit MIM array
 
-.subckt coarse VDD VSS PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN
-
-* excitation string: R, 4R, R gives VEXH = 5/6 VDD and VEXL = 1/6 VDD
+* excitation string: R, 4R, R gives HIGH = 5/6 VDD and LOW = 1/6 VDD
 * unit 4.8 kOhm, so each tap sees 4 kOhm and the string draws 42 uA at 1.2 V
-xrtop VDD VEXH VSS rppd w=1u l=18u
-xrmid1 VEXH m1 VSS rppd w=1u l=18u
+.subckt exstring VDD VSS HIGH LOW
+xrtop VDD HIGH VSS rppd w=1u l=18u
+xrmid1 HIGH m1 VSS rppd w=1u l=18u
 xrmid2 m1 m2 VSS rppd w=1u l=18u
 xrmid3 m2 m3 VSS rppd w=1u l=18u
-xrmid4 m3 VEXL VSS rppd w=1u l=18u
-xrbot VEXL VSS VSS rppd w=1u l=18u
+xrmid4 m3 LOW VSS rppd w=1u l=18u
+xrbot LOW VSS VSS rppd w=1u l=18u
 * estimated wire loads of the two rails
-CwVEXH VEXH VSS 20f
-CwVEXL VEXL VSS 20f
+CwHIGH HIGH VSS 20f
+CwLOW LOW VSS 20f
+.ends exstring
 
-* sensor string, a copy of the excitation string
-* The sensor drivers take their own rails. On shared rails the 0.7 pC that
+.subckt coarse VDD VSS PHX SIGN C5 C4 C3 C2 C1 C0 IN EXP EXN
+
+* rails of the coarse plates
+xexc VDD VSS VEXH VEXL exstring
+
+* rails of the sensor drivers
+* The sensor drivers take their own string. On shared rails the 0.7 pC that
 * each half draws at PHX's rise moved VEXL by 0.15 V under the idle coarse
 * plates, which carried it onto IN and railed OUT for tens of nanoseconds.
-xrstop VDD VSH VSS rppd w=1u l=18u
-xrsmid1 VSH s1 VSS rppd w=1u l=18u
-xrsmid2 s1 s2 VSS rppd w=1u l=18u
-xrsmid3 s2 s3 VSS rppd w=1u l=18u
-xrsmid4 s3 VSL VSS rppd w=1u l=18u
-xrsbot VSL VSS VSS rppd w=1u l=18u
-CwVSH VSH VSS 20f
-CwVSL VSL VSS 20f
+xsens VDD VSS VSH VSL exstring
 
 * sensor drivers: EXP rests at VSL and EXN at VSH, both swap in PHX
 xphxn phxn PHX VDD VSS sg13g2_inv_1
