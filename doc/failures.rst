@@ -472,13 +472,14 @@ Gain stage settling to the strobe
 ---------------------------------
 The stage bench's settling row (SOUT's movement in the last 50 ns before the strobe with a 10 fF step,
 input-referred) read 232 to 663 aF against the project's 20 aF, 155 to 626 aF of it in a balanced cycle.
-Three attempts (stage bench, signoff sim, schematic with the extracted comparator, 2026-12-24):
+Three attempts (stage bench, signoff sim, schematic with the extracted comparator, 2026-12-24, but for
+the first, which is read from a copy of the stage deck that writes a raw file, run with ngspice):
 
 - The sensor drivers on an excitation string of their own. OUT's swing at PHX's rise fell from about
   315 mV to 35 mV at tt, and the balanced cycle's movement from 289 to 14 aF at tt (25 and 35 aF at
-  ss_cold and ff_hot, five-transistor OTA). Kept.
+  ss_cold and ff_hot, five-transistor OTA, taken at 13.5 mV/fF). Kept.
 - The two-stage OTA closes its amplifying loop at only 6.5 MHz (feedback factor about 0.14), a time
-  constant of about 24 ns against OUT's 50 ns, so SOUT's tail comes out about twice OUT's (53 to 55 aF
+  constant of about 24 ns against OUT's 46 ns, so SOUT's tail comes out about twice OUT's (53 to 55 aF
   at tt and ff_hot). Switching 133 of its 183 fF of Miller capacitance out after the reference raised
   the crossing to 22 MHz (phase margin 78 to 86 degrees) and brought the row to 26, 43 and 41 aF at tt,
   ss_cold and ff_hot, but the faster stage passes more of OUT's wideband noise to the strobe: the
