@@ -15,7 +15,8 @@ Functions
 
 - Charge amplifier: PMOS-input folded cascode with a 160 fF feedback capacitor, reset in every cycle to
   VCM (0.3 VDD, sampled from its own string and held on 4 pF), so 1 fF of mismatch gives about 4 mV at
-  OUT (4.17 mV from the test cycle of the model bench's cal at tt).
+  OUT (4.17 mV at tt, from the noise bench's test cycle in the model bench's run named under Real-number
+  model).
 - Coarse array: six binary-weighted groups of 50 fF units (1 to 32), steered by SIGN to either phase of the
   excitation. The excitation rails VEXH and VEXL sit at 5/6 and 1/6 of VDD, so the trim scales with
   the supply. The sensor drivers take the same levels from a second string of their own, so the charge
@@ -294,12 +295,16 @@ which the model adds up the charge that reaches IN,
 
 where ΔC is the sensor's mismatch, V_P and V_N are the electrodes' steps, Q_coarse sums the charge of each
 set coarse bit for the present SIGN, and V_ladder is the ladder's output at a code. OUT then steps by
-−Q / C_fb, where C_fb is the feedback capacitance with the amplifier's finite gain, and CMP is high when that
-step, plus a seeded random decision noise, is below the comparator's trip point. The residual that the
-model reports is Q over V_P in fF, which is what the cal bench's test cycle measures on transistors.
+−Q / C_fb, where C_fb is the feedback capacitance with the amplifier's finite gain, and SOUT by −G times
+that step plus the stage's stored offset V_st. CMP is high when SOUT's step, with a seeded random decision
+noise added to Q, is above the comparator's trip point. The residual that the model reports is Q over V_P in
+fF plus V_st referred to the sensor through both gains, which is what the cal bench's test cycle measures
+on transistors.
 
 The defaults in the source are the design's values. The model bench (``model/model.tcl``) replaces them
-with figures that block benches give at the corner it runs at:
+with figures that block benches give at the corner it runs at (the last column from ``signoff sim`` of the
+model bench at tt and +0.6 pF, 2026-12-24, schematic with the extracted comparator; its agreement was
+0.076 fF):
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +333,15 @@ with figures that block benches give at the corner it runs at:
    * - C_fb
      - 160 fF
      - noise: transient test cycle
-     - 193.1 fF
+     - 191.7 fF
+   * - G, stage gain
+     - 4
+     - noise: SOUT's step over OUT's in the transient test cycle
+     - 3.93
+   * - V_st, stage's stored offset
+     - 0 mV
+     - noise: SOUT's step less −G times OUT's, in the cycle before the test capacitor
+     - −34.0 mV
    * - Trip point
      - 0 mV
      - cmp_offset, no mismatch
@@ -336,12 +349,12 @@ with figures that block benches give at the corner it runs at:
    * - Decision noise
      - 300 aF rms
      - noise: estimate from .noise, source by source
-     - 572 aF rms
+     - 535 aF rms
 
 The agreement run uses the corner's nominal trip point and no noise, as the transistor cal has neither.
 C_fb comes from the noise bench's transient test cycle, the same measurement as the cal bench's test
-cycle. The channel's own offset before trim (about 1 fF) is not modelled, so the model's fine code ends a
-few codes from the transistors' while the residuals agree.
+cycle. The channel's own offset before trim (-0.66 to -0.02 fF at 0 pF) is not modelled, so the model's
+fine code ends a few codes from the transistors' while the residuals agree.
 
 .. figure:: fine_dnl.png
    :width: 80 %
@@ -423,16 +436,13 @@ capacitance. DRC finds no errors and LVS matches (``signoff run signoff/comparat
 Measured figures
 ----------------
 
-The figures in this table come from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 of
-the channel before the gain stage (commit "Charge amplifier back to 18 uA sinks and a 6 uA branch: the 2 uA
-branch left the reset after a SIGN change unsettled at tt and ff_hot"). The clean-clone run of the channel
-with the gain stage, the sensor string and the two-stage OTA (2026-12-24), whose figures are in the
-README's results table and in the Readout, Decision noise and Residual spread sections, gave residuals of
--0.210 to +0.022 fF in 19 cycles and 246 to 249 uA at tt. Every channel bench
-simulates the comparator extracted from its layout and the other blocks from their schematics; the
-comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
-with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
-routed netlist. Misses are listed with the rest.
+The figures in this table come from the sign-off run of ``.ci/run`` on a clean clone with an empty HOME on
+2026-12-24 of the design as it ships, the same run as the README's results table, except the comparator's
+offset sigma, which comes from ``make sweep`` of the same day and design (doc/records/sweep.md). Every
+channel bench simulates the comparator extracted from its layout and the other blocks from their
+schematics; the comparator's own row comes from its extraction alone. Rows marked model come from the
+real-number model with parameters from block benches of the same run and corner, and the logic rows from
+the RTL and its routed netlist. Misses are listed with the rest.
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +454,27 @@ routed netlist. Misses are listed with the rest.
      - Corners
    * - Residual input-referred offset after trim
      - within ±1 fF
-     - -0.303 to -0.021 fF
-     - tt, ss_cold, ff_hot
-   * - Residual with device mismatch in every block, 2 samples, +0.6 pF
-     - within ±1 fF (own row)
-     - -0.565 to +0.065 fF
-     - ss_cold, ff_hot
+     - -0.210 to +0.022 fF
+     - tt at five mismatches, ss_cold and ff_hot at three
    * - Residual with device mismatch in every block, 3 samples, +0.6 pF
      - within ±1 fF (own row)
-     - -0.343 to -0.193 fF
+     - -0.159 to +0.136 fF
      - tt
+   * - Residual with device mismatch in every block, 2 samples each, +0.6 pF
+     - within ±1 fF (own row)
+     - -0.170 to +0.010 fF
+     - ss_cold, ff_hot
    * - Clock cycles from release to DONE
      - 20 or fewer
      - 19
      - all
    * - Supply current during calibration
      - 300 uA or less
-     - 156.1 to 157.9 uA
-     - tt
+     - 246.4 to 248.5 uA
+     - tt at five mismatches
    * - Offset before trim, 0 pF
      - reported
-     - 0.96 to 1.20 fF
+     - -0.66 to -0.02 fF
      - all
    * - Fine-trim span, each end from midscale
      - 60 fF or more
@@ -472,43 +482,75 @@ routed netlist. Misses are listed with the rest.
      - all
    * - Mean fine step
      - 0.3 fF or less
-     - 0.127 to 0.155 fF
+     - 0.127 to 0.154 fF
      - all
    * - Comparator offset sigma, 30 samples, extracted layout
      - 2 mV or less (1 mV stretch)
-     - 0.98 (tt) and 0.76 mV (ss_cold)
+     - 1.56 (tt) and 1.36 mV (ss_cold), stretch missed; 2.15 mV at ff_hot, outside the row's corners
      - tt, ss_cold
-   * - Phase margin, sense and reset
+   * - Charge amplifier phase margin, sense and reset
      - 60 degrees or more
-     - 106.2 to 119.2 degrees
+     - 97.7 to 105.6 degrees
+     - all
+   * - Gain stage phase margin, reset and amplifying
+     - 60 degrees or more (own rows)
+     - 70.9 to 81.3 and 94.1 to 98.9 degrees
+     - all
+   * - Gain at SOUT, stage bench and readout bench
+     - 12 to 22 mV/fF (own rows)
+     - 14.62 to 17.70 and 14.69 to 17.37 mV/fF
+     - all
+   * - Share of a step at the reset's opening in the decision, on IN and on the held VCM
+     - 10 % or less (own rows)
+     - 2.9 to 5.6 % and 2.1 to 6.5 %
      - all
    * - Input-referred noise of one decision, estimate from .noise
      - reported (330 aF stretch, own row)
-     - 558 to 610 aF rms as printed by that run; 546 to 596 aF with the budget's integration fix (stretch missed)
+     - 515 to 570 aF rms (stretch missed)
+     - all
+   * - SOUT movement in the last 50 ns before the strobe, 10 fF step
+     - 20 aF or less (own row)
+     - 51 to 103 aF (miss)
+     - all
+   * - Stage linear range, positive and negative steps
+     - 10 fF or more (own rows)
+     - 20 fF and 15 fF
+     - all
+   * - Stage recovery after a railed trial
+     - 20 aF or less (own row)
+     - 1.1 to 15.0 aF
+     - all
+   * - Readout linear range after calibration, +0.6 pF
+     - 10 fF or more (own row)
+     - 10 fF
      - all
    * - IN settling before the hold opens
      - 12 uV or less (own row)
-     - 0.53 to 4.11 uV
+     - 2.0 to 5.3 uV
+     - all
+   * - Held VCM change across PHX
+     - 10 uV or less (own row)
+     - 4.1 to 55.2 uV, 47 to 55 uV at ff_hot (miss)
+     - all
+   * - Lowest OUT in PHX, span bench
+     - 0.25 V or more (own row)
+     - 0.227 V at ss_cold (miss), 0.279 V at tt, 0.341 V at ff_hot
+     - all
+   * - CMP held between strobes
+     - 0 errors
+     - 0
      - all
    * - Fine ladder DNL, no mismatch and 30 samples
      - 1 LSB or less (own rows)
      - 0.005 to 0.030 LSB, and 0.62 LSB with mismatch
      - all, and tt
-   * - Held VCM change across PHX
-     - 10 uV or less (own row)
-     - 5.4 to 72.4 uV, 72.4 uV at ff_hot (miss)
-     - all
-   * - Lowest OUT in PHX, span bench
-     - 0.25 V or more (own row)
-     - 0.027 V at ss_cold (miss)
-     - all
    * - Comparator area and wiring
      - none
      - 3,684 um2, 171 fF
      - layout
    * - Model's residual against the transistors', +0.6 pF (model)
      - 0.3 fF or less
-     - 0.046 (tt), 0.044 (ss_cold) and 0.015 fF (ff_hot)
+     - 0.073 to 0.120 fF
      - all
    * - Model's fine-trim span, each end (model)
      - 60 fF or more (own row)

@@ -35,7 +35,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone with 
 docs commit after it). It ended exit 0: the comparator SIGNOFF PASS, the channel SIGNOFF OPEN with every
 missed row on the pending list, and all four planted faults of the channel caught. The comparator is drawn:
 its own rows come from its extracted layout, and every channel bench simulates that extraction with the
-other blocks on their schematics. All 20 cal runs completed.
+other blocks on their schematics. All 20 cal runs completed. The comparator's offset sigma comes from the
+record of `make sweep` of the same day and design (doc/records/sweep.md).
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
@@ -46,7 +47,7 @@ other blocks on their schematics. All 20 cal runs completed.
 | Offset before trim (reported) | none | -0.66 to -0.02 fF | cal, three corners at 0 pF | printed |
 | Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
 | Mean fine step | 0.3 fF or less | 0.127 to 0.154 fF | span | met |
-| Comparator offset sigma, extracted layout | 2 mV or less | signoff/comparator.toml, 30 samples at tt and ss_cold | cmp_offset | met (SIGNOFF PASS) |
+| Comparator offset sigma, extracted layout | 2 mV or less (1 mV stretch) | 1.56 mV (tt), 1.36 mV (ss_cold) | cmp_offset, 30 samples, `make sweep` of 2026-12-24 | met (SIGNOFF PASS), stretch missed |
 | Charge amplifier phase margin | 60 degrees or more | 97.7 to 105.6 degrees | stab, sense and reset, three corners | met |
 | Gain stage phase margin, reset and amplifying | 60 degrees or more (own rows) | 70.9 to 81.3 and 94.1 to 98.9 degrees | stage_stab, three corners | met |
 | Gain at SOUT | 12 to 22 mV/fF (own rows) | 14.62 to 17.70 (stage), 14.69 to 17.37 (readout) | stage, readout | met |
