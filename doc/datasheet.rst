@@ -302,9 +302,9 @@ fF plus V_st referred to the sensor through both gains, which is what the cal be
 on transistors.
 
 The defaults in the source are the design's values. The model bench (``model/model.tcl``) replaces them
-with figures that block benches give at the corner it runs at (the last column from ``signoff sim`` of the
-model bench at tt and +0.6 pF, 2026-12-24, schematic with the extracted comparator; its agreement was
-0.076 fF):
+with figures that block benches give at the corner it runs at (the last column from the model bench at tt
+and +0.6 pF in the sign-off run named under Measured figures, schematic with the extracted comparator;
+its agreement was 0.076 fF):
 
 .. list-table::
    :header-rows: 1
@@ -437,12 +437,11 @@ Measured figures
 ----------------
 
 The figures in this table come from the sign-off run of ``.ci/run`` on a clean clone with an empty HOME on
-2026-12-24 of the design as it ships, the same run as the README's results table, except the comparator's
-offset sigma, which comes from ``make sweep`` of the same day and design (doc/records/sweep.md). Every
-channel bench simulates the comparator extracted from its layout and the other blocks from their
-schematics; the comparator's own row comes from its extraction alone. Rows marked model come from the
-real-number model with parameters from block benches of the same run and corner, and the logic rows from
-the RTL and its routed netlist. Misses are listed with the rest.
+2026-12-24 of the design as it ships, the same run as the README's results table. Every channel bench
+simulates the comparator extracted from its layout and the other blocks from their schematics; the
+comparator's own row comes from its extraction alone. Rows marked model come from the real-number model
+with parameters from block benches of the same run and corner, and the logic rows from the RTL and its
+routed netlist. Misses are listed with the rest.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +485,7 @@ the RTL and its routed netlist. Misses are listed with the rest.
      - all
    * - Comparator offset sigma, 30 samples, extracted layout
      - 2 mV or less (1 mV stretch)
-     - 1.56 (tt) and 1.36 mV (ss_cold), stretch missed; 2.15 mV at ff_hot, outside the row's corners
+     - 1.56 (tt) and 1.36 mV (ss_cold), stretch missed; 2.15 mV at ff_hot in ``make sweep``, outside the row's corners
      - tt, ss_cold
    * - Charge amplifier phase margin, sense and reset
      - 60 degrees or more
@@ -778,9 +777,9 @@ Known limitations
 - The model leaves out the channel's own offset before trim; its residual agrees with the transistors'
   within 0.3 fF at every corner all the same.
 - The logic flow times both corners with the parasitics that the flow extracted at its typical rules.
-- A calibration run takes 5.5 to 5.7 minutes alone (first measured before the gain stage; 11.6 minutes
-  on a slower day with the present design), over its 5 minute budget, and CI takes 86 minutes against the
-  30 that it aims at.
+- A calibration run takes 8.6 to 11.6 minutes on transistors with few other runs beside it and 10 to 13
+  minutes with eight sharing the cores, over its 5 minute budget, and CI takes 71 minutes against the 30
+  that it aims at.
 - The held VCM creeps through the sense phase at ff_hot, by up to 55 uV, from the gate current of its
   dummy switch and of the amplifier's input pair (0.63 nA in all at 1.32 V and 85 C). The same creep comes
   in every cycle, so the trim absorbs it.

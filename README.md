@@ -31,12 +31,12 @@ readout.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-24 of the commit with the sensor string and the two-stage OTA in the gain stage (the records and
-docs commit after it). It ended exit 0: the comparator SIGNOFF PASS, the channel SIGNOFF OPEN with every
-missed row on the pending list, and all four planted faults of the channel caught. The comparator is drawn:
-its own rows come from its extracted layout, and every channel bench simulates that extraction with the
-other blocks on their schematics. All 20 cal runs completed. The comparator's offset sigma comes from the
-record of `make sweep` of the same day and design (doc/records/sweep.md).
+2026-12-24 of the commit "Datasheet: measured figures of the design as it ships, comparator offset stretch
+missed", whose circuit is that of the commit with the sensor string and the two-stage OTA in the gain
+stage. It ended exit 0: the comparator SIGNOFF PASS, the channel SIGNOFF OPEN with every missed row on the
+pending list, and all four planted faults of the channel caught. The comparator is drawn: its own rows come
+from its extracted layout, and every channel bench simulates that extraction with the other blocks on their
+schematics. All 20 cal runs completed.
 
 | Figure | Specification | Measured | Bench, corners | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ record of `make sweep` of the same day and design (doc/records/sweep.md).
 | Offset before trim (reported) | none | -0.66 to -0.02 fF | cal, three corners at 0 pF | printed |
 | Fine-trim span, each end from midscale | 60 fF or more | 64.8 to 79.1 fF | span, three corners | met |
 | Mean fine step | 0.3 fF or less | 0.127 to 0.154 fF | span | met |
-| Comparator offset sigma, extracted layout | 2 mV or less (1 mV stretch) | 1.56 mV (tt), 1.36 mV (ss_cold) | cmp_offset, 30 samples, `make sweep` of 2026-12-24 | met (SIGNOFF PASS), stretch missed |
+| Comparator offset sigma, extracted layout | 2 mV or less (1 mV stretch) | 1.56 mV (tt), 1.36 mV (ss_cold) | cmp_offset, 30 samples at tt and ss_cold | met (SIGNOFF PASS), stretch missed |
 | Charge amplifier phase margin | 60 degrees or more | 97.7 to 105.6 degrees | stab, sense and reset, three corners | met |
 | Gain stage phase margin, reset and amplifying | 60 degrees or more (own rows) | 70.9 to 81.3 and 94.1 to 98.9 degrees | stage_stab, three corners | met |
 | Gain at SOUT | 12 to 22 mV/fF (own rows) | 14.62 to 17.70 (stage), 14.69 to 17.37 (readout) | stage, readout | met |
@@ -102,24 +102,20 @@ and two of the comparator sharing the eight cores, read from the run folders' fi
 
 | Bench | Runs in CI | Time of one run | Sum |
 |---|---|---|---|
-| cal (23.8 us of the whole channel with the SAR) | 20 | 787 to 1027 s | 300 min |
-| readout (31.8 us, the cal run with eight signal cycles) | 3 | 1176 to 1305 s | 63 min |
-| model (one cal and the block benches beside it) | 3 | 1059 to 1150 s | 55 min |
-| noise (four .noise runs, two sense points, five clocked cycles, the budget script) | 3 | 726 to 843 s | 39 min |
-| stage (two runs, 23 cycles of the channel at fixed codes) | 3 | 687 to 704 s | 35 min |
-| span | 3, and 3 in the Coff fault | 475 to 487 s | 24 min, and about 18 min |
-| stab, stage_stab, cmp_timing | 3 each | 180 to 197 s, 124 to 186 s, 144 to 201 s | 24 min |
-| cmp_offset, in signoff/comparator.toml only | 60 | as before | |
+| cal (23.8 us of the whole channel with the SAR) | 20 | 607 to 795 s | 235 min |
+| readout (31.8 us, the cal run with eight signal cycles) | 3 | 887 to 1127 s | 52 min |
+| model (one cal and the block benches beside it) | 3 | 930 to 964 s | 47 min |
+| noise (four .noise runs, two sense points, five clocked cycles, the budget script) | 3 | 668 to 747 s | 35 min |
+| stage (two runs, 23 cycles of the channel at fixed codes) | 3 | 586 to 609 s | 30 min |
+| span | 3, and 3 in the Coff fault | 371 to 413 s, and 299 to 314 s | 19 min, and 15 min |
+| stab, stage_stab, cmp_timing | 3 each | 127 to 135 s, 97 to 158 s, 107 to 151 s | 18 min |
+| cmp_offset, in signoff/comparator.toml only | 60 | 42 to 137 s | 65 min |
 
-The whole of `.ci/run` took 85 min 47 s on 8 cores (574 min of user CPU time), over the 30 minutes that
-CI aims at and over the 55 min of the run before the sensor string and the two-stage OTA (listed in
-`signoff/pending`). Every bench took 1.4 to 1.6 times as long as in that run, and the cause is mostly
-the machine: on an idle machine afterwards, a cal run at tt and +0.6 pF took 694 s of wall time with this
-commit and 659 s with the commit before the sensor string and the two-stage OTA (signoff sim, one run at a
-time, 2026-12-24), while that commit's cal runs had taken 459 to 645 s with eight runs sharing the cores in
-its clean-clone run the day before. A cal run's waveform
-has about the same number of time points as before (48,383 at ff_hot and -1.5 pF, against 48,332 for the
-same case with the five-transistor stage).
+The whole of `.ci/run` took 70 min 49 s of wall time on 8 cores (user CPU time not measured), over the 30
+minutes that CI aims at (listed in `signoff/pending`). The cal runs are the most of it: 235 of the channel's
+bench minutes, 10 to 13 minutes each with eight sharing the cores, and 8.6 minutes for the cal of the model
+bench at tt and +0.6 pF run by `signoff sim` with only the four block benches of that bench beside it
+(2026-12-24), against the 5 minutes aimed at for one cal run.
 
 ## Using it
 
