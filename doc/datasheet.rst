@@ -336,7 +336,7 @@ its agreement was 0.076 fF):
      - 191.7 fF
    * - G, stage gain
      - 4
-     - noise: SOUT's step over OUT's in the transient test cycle
+     - noise: change of SOUT's step over OUT's from the cycle before the test capacitor to the test cycle
      - 3.93
    * - V_st, stage's stored offset
      - 0 mV
